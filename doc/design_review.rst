@@ -1,0 +1,219 @@
+Design review
+=============
+
+The plan of the ECCII biquad (Sanlyx architecture) was reviewed for faults that can
+be shown with a concrete failing case, and the plan was then fixed. The first table
+gives, for each fault, the failing case, its severity, the fix now in the plan and
+the test or run that covers it.
+
+Most of those tests belong to parts that are not built yet. The project now contains
+the library core, the guard_ring generator (signed-off cells sub_ring and
+nwell_ring), the hbt_quad generator with 12 units per device (signed-off cell
+hbt_quad, DRC and LVS clean through ``signoff run``) and the guard-ring layout check
+``python3 -m sanlyx.checks.guard_ring``. There is no ECCII, bias block, biquad,
+testbench or Monte Carlo run yet. A row marked open tells you which bench, cell or
+study must exist before the fix can be shown to hold.
+
+Findings fixed in the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 31 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At 25 µA input in mode 4 (Q = 1.41), node 1 carries the high-pass response
+       and swings 0.884 V at f0 and 0.945 V at its peak. In mode 1, node 3 peaks at
+       0.722 V, and five Z offsets of 1 µA move it another 125 mV away from VCM. The
+       plan allowed only VCM ± 0.75 V, and the envelope row could not see clipping
+       because clipping lowers i_x.
+     - Serious
+     - Every ECCII terminal must work over VCM ± 0.95 V at 3.3 V. The envelope bench
+       drives each mode at the frequency of its largest node swing and also prints
+       node_excursion_v and ix_over_ia_max, which project rows hold at 0.95 V
+       and 0.8.
+     - Open until the ECCII's terminal-range sweeps and the envelope bench exist.
+   * - R2
+     - npn13G2 has 28.5 Ω of emitter resistance at Nx = 1, and the PDK models
+       mismatch as a 10 % sigma area factor on each instance whatever its Nx. With
+       one instance per quad device, k(2) / 2 is 0.956 at slow_cold, and the worst
+       of 30 Monte Carlo samples at tt is 0.949.
+     - Serious
+     - Each quad device is built from 12 separate instances (worst of 30 samples
+       0.994). The k budget is 0.5 % systematic and 0.67 % sigma.
+     - Partly covered. The 12-unit hbt_quad exists and is signed off. Bench k at
+       every corner and the 30-sample Monte Carlo on the schematic are open until
+       the ECCII and its bench k exist.
+   * - R3
+     - Bench k held X at VCM. In the biquad the output devices' drains follow X
+       while the copies sit at the diode nodes. With lambda of 0.07 /V (hv nmos,
+       L = 1 µm) the effective k rises by up to 5 % per ECCII, which moves f0 by 7 %
+       while row 3 still reads 0 %.
+     - Serious
+     - Bench k loads X with 25 kΩ to VCM, senses i_x in that branch and sets Y to
+       VCM + ydc for ydc = −0.8, 0 and +0.8 V, as the locked row k_error now states.
+       The copies are cascoded or drain-matched.
+     - Open until bench k exists (rows k_error and k_error_mc, and the project row
+       on k change over the X range).
+   * - R4
+     - The RC product spans 0.802 to 1.235 of typical, a ratio of 1.539 against the
+       1.667 that the f0 window allows. With a drawn C of 42 pF, f0 reaches 189 kHz
+       at slow_cold and fast_cold before any ECCII error. The follower's lag
+       (+1.5 %) and the ±3 % that row 3 allows on each k take it to 193 kHz, above
+       the 187.5 kHz limit of row 1.
+     - Serious
+     - A per-corner f0 budget centres typical f0 at 144.6 kHz with an effective
+       integrating capacitance of 44.0 pF (the 42 pF array, node capacitance and at
+       most 2.5 pF of named padding). k at k = 1 is held within ±0.5 % systematic,
+       and lead resistors cancel the excess phase.
+     - Open until lp_ac on the biquad (row lp_f0 at every corner) and bench k (the
+       project row on k at k = 1) exist.
+   * - R5
+     - With the ideal netlist at C = 42 pF, a transistor netlist centred at
+       144.6 kHz reads 4.6 % low, outside the 3 % agreement bound on f0.
+     - Serious
+     - The symbolic model and the ideal netlist use the effective capacitance of
+       the transistor netlist. The study also reports the marks at 42 pF.
+     - Open until the agreement study exists.
+   * - R6
+     - Excess phase raises Q by about (3 k_b0 − 1) f0 / f_u. A 10 MHz follower gives
+       Q = 1.53 instead of 1.41 in mode 4, and a second pole in the output mirrors
+       adds about 1 %, past the 10 % agreement bound. A faster follower would cost
+       about 50 µA per ECCII and break the supply row.
+     - Serious
+     - The ECCII's delay tau is measured, and each integrating capacitor returns to
+       VCM through a lead resistor of 2 tau / C1 or tau / C2. The agreement bound on
+       Q is 5 % in every mode.
+     - Open until the ECCII's delay measurement and the agreement study over modes
+       1 to 7 exist.
+   * - R7
+     - The bias pins alone took 125 µA per ECCII (I_A 50 µA, I_B 50 µA, IF 25 µA).
+       Turning a sourced I_B into the tail's sink cost another 50 µA, and splitting
+       one I_A pin into two diode currents another 50 µA, which left 35 µA for the
+       follower, the copies and the output mirrors. A realistic cell of 400 to
+       450 µA puts modes 2 and 4 at 3.5 to 3.7 mA at tt.
+     - Serious
+     - I_B arrives as NMOS sink legs that form the tail, and I_A as two 25 µA legs
+       into the diodes. Code 0 turns off the ECCII's whole slice, and r_x is required
+       only up to 500 kHz. The per-branch budget at k = 0, 1 and 2 gives 2.12 mA
+       typical in the worst modes, with a target of 3.0 mA at the worst corner.
+     - Open until the supply bench (row supply_current in modes 1 to 5) and the
+       crossing study at 3.6 V exist.
+   * - R8
+     - About 105 ECCII runs, 130 extracted-biquad runs and six fault copies, run two
+       at a time on a share of the cores, were estimated at 53 to 66 minutes on two
+       cores against the 60 minute CI limit.
+     - Serious
+     - CI targets 50 minutes on two cores, measured with the run pinned to two cores
+       at the ECCII and biquad steps. Envelope transients are short and start near
+       steady state. Each fault rebuilds only the cell it touches, and the
+       agreement study reuses the extraction from signoff.
+     - Open until the ECCII and biquad steps exist and their two-core CI time is
+       measured.
+   * - R9
+     - With C1 open, the LP response has one pole near 152 kHz and one near 16 MHz.
+       An f0 taken from the magnitude (−3 dB near 153 kHz) lands inside the window,
+       and a phase point beyond the sweep voids the run instead of failing it.
+     - Minor
+     - lp_ac takes f0 where the phase has turned 90° from its DC value, over a sweep
+       of 1 kHz to 100 MHz. The expected faulted f0 (about 1.5 MHz) is recorded with
+       the fault.
+     - Open until lp_ac and the fault entry cmim_open_f0 exist on the biquad.
+   * - R10
+     - With the quad's own ring removed, the quad still sits inside the outer rings
+       of the ECCII and the biquad, so a check that accepts any enclosing ring
+       passes.
+     - Minor
+     - The check requires a closed substrate ring tied to VSS that encloses no
+       device other than npn13G2. The fault runs on hbt_quad and on the biquad.
+     - Covered by the tests of the guard-ring check (ring removed, a gap of one
+       grid step, ring not tied to VSS, and a quad inside an outer ring that also
+       holds a MOS device) and by the fault quad_ring_missing on hbt_quad. The same
+       fault on the biquad is open until the biquad's layout exists.
+   * - R11
+     - A regulated cascode whose amplifier input sits at the mirror device's drain
+       holds that drain at a V_GS (0.91 to 1.02 V at ss and −40 °C). Z then tops
+       out near 2.24 V, short of the 2.6 V required.
+     - Minor
+     - The output mirrors use a low-voltage form in which the regulation amplifier
+       holds the mirror device near V_DSsat + 0.1 V.
+     - Open until the ECCII and its Z resistance sweep over VCM ± 0.95 V exist.
+   * - R12
+     - With 12-instance quads, the gain cell alone gives a Z offset sigma of
+       1.4 µA, so a bound of 1 µA cannot hold under mismatch.
+     - Minor
+     - The offset bound, now 0.25 µA, applies without mismatch, and its sigma is a
+       datasheet figure. The 3 sigma DC offset of the integrating nodes is counted
+       in the node swing.
+     - Open until the ECCII's offset operating point and the Monte Carlo report
+       exist.
+
+The same review checked the following and found them sound. The node equations,
+the ECCII polarities and the mode codes agree with equation (6) of High-Order
+Current-Mode Tunable Filter Design with the CMOS ECCII and give a stable
+denominator. The corner pairing reaches both RC extremes, rows 2 and 4 close with
+the allowed k errors, and the DC stacks fit at 3.0 V. The faults gain_quad_ratio
+(k falls to 0.885 to 0.891) and follower_short fail the rows they name when worked
+through the plan. The project shows this only once their fault entries are added
+with the ECCII and the biquad.
+
+Cases from a second reading
+---------------------------
+
+The cases below were found by reading the plan and the specification a second time.
+Nothing has been simulated for them yet, and the plan has not been changed for them,
+so the fix column gives the change to adopt. Every row is open because its parts are
+not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 31 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix to adopt
+     - Covered by
+   * - S1
+     - The 10 % sigma area factor gives each 12-unit quad device 10 % / √12 = 2.9 %
+       sigma, so the translinear loop carries an error Δ of about 5.8 % sigma. HD2
+       is about Δ x / 4, and ECCII-1, 6 and 8 at x = i_x / I_A = 0.5 in mode 1 add
+       about 0.72 % sigma each, about 1.25 % sigma together, against the
+       specification's 1 % THD limit (row 5). The THD budget counts only copy
+       tracking, emitter resistance and output compliance, and lp_thd runs without
+       mismatch.
+     - Serious
+     - Count quad mismatch in the THD budget and add a trim per quad or enough units
+       to meet it. Add a fixed-seed Monte Carlo row on lp_thd.
+     - Open until the ECCII and the lp_thd bench on the biquad exist.
+   * - S2
+     - Node 1 in mode 4 peaks at 25 µA × 25 kΩ × 1.512 = 0.945 V only at typical R.
+       At res wcs and 125 °C, R is 1.118 times larger, which gives 1.06 V. The
+       120 mV offset budget counts one quad device of four. All four give about
+       1.44 µA sigma per Z, so node 3 holds about 242 mV at 3 sigma (270 mV hot).
+       Node 3 in mode 1 then reaches about 1.08 V, and node 1 in mode 4 about
+       1.18 V, beyond the VCM ± 0.95 V of R1.
+     - Serious
+     - Derive the terminal range from worst-case R and the four-device offset
+       (about VCM ± 1.2 V at 125 °C and res wcs). Use it for the ECCII topology,
+       its DC sweeps and the node-excursion row before the ECCII schematic is
+       drawn.
+     - Open until the ECCII's terminal-range sweeps and the envelope bench exist.
+   * - S3
+     - The self-biased reference has a stable state at zero current. The plan
+       requires it to start at every corner within 50 µs for supply ramps of 1 µs
+       and 1 ms, but no bench ramps VDD and no row holds start-up, because every
+       bench starts from a DC operating point.
+     - Serious
+     - Add a start-up testbench on the extracted bias block that applies both ramps
+       from a discharged 0 V state. CI gates it on the final current and the
+       settling time at every corner.
+     - Open until the bias block and its start-up bench exist.
+
+When you change the architecture later, the change gets the same review, and its
+findings are added here in the same form.

@@ -1,0 +1,3 @@
+"""Sanlyx layout generators"""
+
+__version__ = "0.1.0"
