@@ -58,7 +58,7 @@ def new_layout() -> db.Layout:
     return layout
 
 
-# Devices
+# Draw the devices
 
 def transistor(layout: db.Layout, string: str = "npn13G2", emitter: bool = True) -> db.Cell:
     """An npn13G2 stand-in: TRANS over a small Activ, with the emitter window and the device text inside."""
@@ -107,7 +107,7 @@ def other_hbt(cell: db.Cell, x: float, y: float) -> None:
     place(cell, transistor(cell.layout(), "npn13G2V"), x, y)
 
 
-# Rings
+# Draw the rings
 
 def frame(cell: db.Cell, name: str, inner: db.Box, width: float, cut: db.Box | None = None) -> None:
     outer = inner.enlarged(nm(width), nm(width))
@@ -171,7 +171,7 @@ def via_stack(cell: db.Cell, x: float, y: float, upper: str) -> None:
         rect(cell, name, x - half, y - half, x + half, y + half)
 
 
-# Cases
+# Build the cases
 
 PAIR = box(-2.5, -1.2, 2.5, 1.2)
 OUTER = (-4.5, -3.0, 8.0, 3.0)
@@ -197,10 +197,10 @@ def shared(name: str, device, own_ring: bool = False) -> db.Layout:
     if own_ring:
         ring_around(top, PAIR, net=None)
         inner_top = PAIR.top * DBU + CLEARANCE + RING_WIDTH / 2
-        outer_bottom = OUTER[3] + RING_WIDTH / 2
+        outer_side = OUTER[3] + RING_WIDTH / 2
         rect(top, "Via1", -0.095, inner_top - 0.095, 0.095, inner_top + 0.095)
-        rect(top, "Via1", -0.095, outer_bottom - 0.095, 0.095, outer_bottom + 0.095)
-        rect(top, "Metal2", -0.2, inner_top - 0.2, 0.2, outer_bottom + 0.2)
+        rect(top, "Via1", -0.095, outer_side - 0.095, 0.095, outer_side + 0.095)
+        rect(top, "Metal2", -0.2, inner_top - 0.2, 0.2, outer_side + 0.2)
     return layout
 
 

@@ -5,6 +5,7 @@ from __future__ import annotations
 import argparse
 import dataclasses
 import sys
+from collections.abc import Callable
 from pathlib import Path
 
 import klayout.db as db
@@ -152,7 +153,7 @@ def find_transistors(layers: Layers) -> tuple[list[Npn], list[Device], db.Region
 
 
 def find_devices(layers: Layers, others: list[Device], trans: db.Region) -> list[Device]:
-    """Gates, MIM capacitors and resistor bodies, added to the TRANS polygons that are not npn13G2."""
+    """Gates, MIM capacitors, resistor bodies, n+ Activ and NWell outside TRANS, added to the TRANS polygons that are not npn13G2."""
     dbu = layers.layout.dbu
     devices = list(others)
     poly = layers.region("GatPoly")
@@ -161,6 +162,8 @@ def find_devices(layers: Layers, others: list[Device], trans: db.Region) -> list
         "MOS gate": (poly & layers.region("Activ")) - trans,
         "MIM capacitor": layers.region("MIM"),
         "poly resistor": poly & markers,
+        "n+ Activ": (layers.region("Activ") - layers.region("pSD")) - trans,
+        "NWell": layers.region("NWell") - trans,
     }
     for kind, region in kinds.items():
         for polygon in region.merged().each():
@@ -205,7 +208,8 @@ def find_rings(layers: Layers, devices: list[Device]) -> list[Ring]:
         for number in range(polygon.holes()):
             hole = db.Polygon(list(polygon.each_point_hole(number)))
             region = db.Region(hole)
-            foreign = [device for device in devices if not region.overlapping(db.Region(device.polygon)).is_empty()]
+            foreign = [device for device in devices if hole.bbox().overlaps(device.polygon.bbox())
+                       and not region.overlapping(db.Region(device.polygon)).is_empty()]
             ring.holes.append(Hole(region, hole.area(), foreign))
         rings.append(ring)
     return rings
@@ -214,7 +218,8 @@ def find_rings(layers: Layers, devices: list[Device]) -> list[Ring]:
 def judge(npn: Npn, rings: list[Ring]) -> str | None:
     """The reason npn has no guard ring of its own, or None when it has one."""
     box = db.Region(npn.polygon)
-    around = [(hole.area, ring, hole) for ring in rings for hole in ring.holes if not box.inside(hole.region).is_empty()]
+    around = [(hole.area, ring, hole) for ring in rings for hole in ring.holes
+              if npn.polygon.bbox().inside(hole.region.bbox()) and not box.inside(hole.region).is_empty()]
     if not around:
         return NO_RING
     if any(ring.tied and not hole.foreign for _, ring, hole in around):
@@ -228,7 +233,7 @@ def judge(npn: Npn, rings: list[Ring]) -> str | None:
     return f"ring also encloses {nearest}"
 
 
-def check(path: Path, top: str | None = None, echo=print) -> Report:
+def check(path: Path, top: str | None = None, echo: Callable[[str], None] = print) -> Report:
     """Check every npn13G2 below the top cell of the GDS at path; raise CannotRun when there is nothing to judge."""
     echo(f"reading {path}")
     try:
@@ -238,19 +243,19 @@ def check(path: Path, top: str | None = None, echo=print) -> Report:
     echo(f"top cell {cell.name}")
     layers = Layers(layout, cell)
 
-    # Devices
+    # Find the devices
     npns, others, trans = find_transistors(layers)
     if not npns:
         raise CannotRun(f"{path} holds no {NPN} below {cell.name}, so there is nothing to check")
     devices = find_devices(layers, others, trans)
     echo(f"found {len(npns)} {NPN} and {len(devices)} other devices")
 
-    # Rings
+    # Find the rings and what they hold
     rings = find_rings(layers, devices)
     tied = sum(ring.tied for ring in rings)
     echo(f"found {len(rings)} closed substrate rings, {tied} tied to {NET}")
 
-    # Verdict per npn
+    # Judge every npn
     findings = []
     for npn in npns:
         reason = judge(npn, rings)
@@ -265,10 +270,13 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("gds", type=Path)
     parser.add_argument("--top", help="top cell, needed when the file has more than one")
     args = parser.parse_args(argv)
+
+    # Turn every failure of the check itself into exit code 2, because Python's own exit code 1 would read as a verdict
     try:
         report = check(args.gds, args.top)
-    except CannotRun as error:
-        print(f"error: {error}", file=sys.stderr)
+    except Exception as error:
+        reason = str(error) if isinstance(error, CannotRun) else f"{type(error).__name__}: {error}"
+        print(f"error: {reason}", file=sys.stderr)
         print("guard ring check did not run")
         return 2
     for finding in report.findings:
