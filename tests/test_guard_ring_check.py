@@ -82,7 +82,10 @@ def test_case_command(name):
     print(result.stdout)
     assert result.returncode == code, result.stdout + result.stderr
     assert reported(result.stdout) == reasons
-    assert f"{CHECKED[name]} npn13G2 checked, {len(reasons)} without their own guard ring" in result.stdout
+    if reasons:
+        assert f"FAIL: {len(reasons)} of {CHECKED[name]} npn13G2 lack their own guard ring" in result.stdout
+    else:
+        assert f"PASS: {CHECKED[name]} npn13G2 checked, each in its own guard ring" in result.stdout
 
 
 @pytest.mark.parametrize("name", EXPECTED)
@@ -224,14 +227,14 @@ def test_hbt_quad_passes(quads):
     ringed, _, units = quads
     result = run(ringed)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert f"{units} npn13G2 checked, 0 without their own guard ring" in result.stdout
+    assert f"PASS: {units} npn13G2 checked, each in its own guard ring" in result.stdout
 
 
 def test_hbt_quad_without_ring_fails(quads):
     _, bare, units = quads
     result = run(bare)
     assert result.returncode == 1, result.stdout + result.stderr
-    assert f"{units} npn13G2 checked, {units} without their own guard ring" in result.stdout
+    assert f"FAIL: {units} of {units} npn13G2 lack their own guard ring" in result.stdout
 
     # The units' own p+ rings are closed but carry no contacts
     report = guard_ring.check(bare, echo=quiet)

@@ -69,7 +69,9 @@ class Report:
         return not self.findings
 
     def summary(self) -> str:
-        return f"{len(self.npns)} {NPN} checked, {len(self.findings)} without their own guard ring"
+        if self.findings:
+            return f"FAIL: {len(self.findings)} of {len(self.npns)} {NPN} lack their own guard ring"
+        return f"PASS: {len(self.npns)} {NPN} checked, each in its own guard ring"
 
 
 @dataclasses.dataclass
