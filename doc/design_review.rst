@@ -166,9 +166,10 @@ Cases from a second reading
 ---------------------------
 
 The cases below were found by reading the plan and the specification a second time.
-Nothing has been simulated for them yet, and the plan has not been changed for them,
-so the fix column gives the change to adopt. Every row is open because its parts are
-not built.
+The plan has not been changed for them, so the fix column gives the change to adopt.
+Only S1 could be simulated so far, on the quad alone (HBT quad mismatch, the study's
+300-sample run at tt). Every row is open because the parts that would show the fix
+are not built.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +191,11 @@ not built.
      - Serious
      - Count quad mismatch in the THD budget and add a trim per quad or enough units
        to meet it. Add a fixed-seed Monte Carlo row on lp_thd.
-     - Open until the ECCII and the lp_thd bench on the biquad exist.
+     - The premise holds for hbt_quad. The 300-sample quad study gives 2.7 to
+       3.0 % sigma per device and 5.9 % sigma of Δ, so HD2 at x = 0.5 is 0.73 %
+       sigma for one cell and 1.27 % for three. The fix is open until the ECCII
+       and the lp_thd bench on the biquad exist, and the THD Monte Carlo row is
+       listed as pending.
    * - S2
      - Node 1 in mode 4 peaks at 25 µA × 25 kΩ × 1.512 = 0.945 V only at typical R.
        At res wcs and 125 °C, R is 1.118 times larger, which gives 1.06 V. The
