@@ -5,8 +5,8 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/src
 export OMP_NUM_THREADS := 1
 
-CELLS := sub_ring nwell_ring hbt_quad
-SIGNED := $(CELLS)
+CELLS := sub_ring nwell_ring hbt_quad hv_nmirror hv_pmirror hv_npair hv_ppair rppd_array8 cmim_array2
+HBT_CELLS := sub_ring hbt_quad
 
 .PHONY: all views test pytest checks signoff clean
 
@@ -25,8 +25,8 @@ pytest:
 
 # Run the project's own layout checks on the signed-off cells
 checks: all
-	$(PYTHON) -m sanlyx.checks.guard_ring build/gds/hbt_quad.gds
-	$(PYTHON) -m sanlyx.checks.guard_ring build/gds/sub_ring.gds
+	for cell in $(HBT_CELLS); do $(PYTHON) -m sanlyx.checks.guard_ring build/gds/$$cell.gds || exit 1; done
+	$(PYTHON) -m sanlyx.checks.rules $(CELLS:%=build/gds/%.gds)
 
 signoff: all
 	signoff run signoff/sanlyx.toml | tee build/signoff.txt

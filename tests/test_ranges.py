@@ -6,10 +6,13 @@ import pytest
 
 from sanlyx import kit
 from sanlyx.primitives.guard_ring import GuardRing
+from sanlyx.primitives.cap_array import CapArray
 from sanlyx.primitives.hbt_quad import HbtQuad
+from sanlyx.primitives.mos_array import MosArray
+from sanlyx.primitives.res_array import ResArray
 from sanlyx.units import Range, ranges_of
 
-GENERATORS = [GuardRing, HbtQuad]
+GENERATORS = [GuardRing, HbtQuad, MosArray, ResArray, CapArray]
 
 
 def just_past(limits: Range) -> list[float]:
@@ -34,7 +37,8 @@ def test_value_just_past_the_range_is_refused(generator, field, value):
         generator(**{field: value})
 
 
-@pytest.mark.parametrize("generator", GENERATORS)
+# MosArray, ResArray and CapArray tie fields together, so their own tests accept the range ends
+@pytest.mark.parametrize("generator", [GuardRing, HbtQuad])
 def test_range_ends_are_accepted(generator):
     for name, limits in ranges_of(generator).items():
         for value in (limits.low, limits.high):
@@ -49,7 +53,7 @@ def test_range_ends_are_accepted(generator):
 def test_every_numeric_field_has_a_range(generator):
     checked = set(ranges_of(generator))
     numeric = {field.name for field in dataclasses.fields(generator)
-               if field.name not in ("name", "kit", "well")}
+               if field.name not in ("name", "kit", "well", "device", "role", "pattern", "cascode")}
     assert numeric == checked
 
 

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 from .generator import Generator
+from .primitives import cap_array, mos_array, res_array
 from .primitives.guard_ring import GuardRing
 from .primitives.hbt_quad import HbtQuad
 
@@ -12,5 +13,8 @@ def cells() -> dict[str, Generator]:
         GuardRing(name="sub_ring", well="substrate"),
         GuardRing(name="nwell_ring", well="nwell"),
         HbtQuad(name="hbt_quad", units=12),
+        *mos_array.cells(),
+        res_array.cells(),
+        cap_array.cells(),
     ]
     return {generator.name: generator for generator in chosen}

@@ -6,15 +6,21 @@ The library is proved on the electronically tunable second-order filter of the E
 
 ## What exists
 
-| cell | generator | contents | status |
+| cell | generator | contents | area (um2) |
 |---|---|---|---|
-| sub_ring | `sanlyx.primitives.guard_ring.GuardRing` | closed p+ substrate ring tied to VSS, around one npn13G2 | DRC, LVS, PEX and LEF pass in `signoff run` |
-| nwell_ring | `sanlyx.primitives.guard_ring.GuardRing` | closed n+ ring in NWell tied to VDD, around one sg13_hv_pmos | DRC, LVS, PEX and LEF pass in `signoff run` |
-| hbt_quad | `sanlyx.primitives.hbt_quad.HbtQuad` | npn13G2 devices A to D, 12 separate Nx = 1 units each, common centroid, a ring of dummies and its own substrate ring | DRC, LVS, PEX and LEF pass in `signoff run` |
+| sub_ring | `guard_ring.GuardRing` | closed p+ substrate ring tied to VSS, around one npn13G2 | 99 |
+| nwell_ring | `guard_ring.GuardRing` | closed n+ ring in NWell tied to VDD, around one sg13_hv_pmos | 34 |
+| hbt_quad | `hbt_quad.HbtQuad` | npn13G2 devices A to D, 12 separate Nx = 1 units each, common centroid, a ring of dummies and its own substrate ring | 3223 |
+| hv_nmirror | `mos_array.MosArray` | cascoded 1:1:1:1 sg13_hv_nmos mirror, 85 um2 of gate per leg, for the bias slices | 1804 |
+| hv_pmirror | `mos_array.MosArray` | the same in sg13_hv_pmos | 1935 |
+| hv_npair | `mos_array.MosArray` | sg13_hv_nmos differential pair, ABBA over BAAB | 365 |
+| hv_ppair | `mos_array.MosArray` | sg13_hv_pmos differential pair, ABBA over BAAB | 401 |
+| rppd_array8 | `res_array.ResArray` | eight interdigitated 25 kOhm rppd resistors (R1 to R8 of the biquad) | 2062 |
+| cmim_array2 | `cap_array.CapArray` | two 42 pF cap_cmim capacitors from 16 units each, common centroid (C1 and C2 of the biquad) | 74740 |
 
-signoff's LVS needs at least one device in a schematic, so each ring is signed off around one device of the kind that it guards. Other generators call `draw_ring` to put the same ring around their own contents.
+The generators are in `sanlyx.primitives`. Every cell above passes DRC, LVS, PEX and LEF in `signoff run`, and the areas are the figures of that run. signoff's LVS needs at least one device in a schematic, so each ring is signed off around one device of the kind that it guards. Other generators call `draw_ring` to put the same ring around their own contents.
 
-Everything else of the specification (the MOS, resistor and capacitor arrays, the ECCII, the bias block, the biquad, its benches and the studies) is not built yet. Each such part is a row of `signoff/pending`, which CI prints.
+Everything else of the specification (the ECCII, the bias block, the biquad, its benches and the studies) is not built yet. Each such part is a row of `signoff/pending`, which CI prints.
 
 ## Set-up
 
@@ -62,11 +68,47 @@ Ports are on Metal4 spines at the top edge. Each row of units has one Metal3 tra
 
 `draw_ring(cell, inner_box, well, width, net)` draws a closed contacted ring whose Activ starts at `inner_box`. A substrate ring is p+ Activ in pSD, and an n-well ring is n+ Activ in an NWell that also covers the box inside.
 
-## Layout check
+### MOS arrays
+
+`MosArray` draws sg13_hv_nmos or sg13_hv_pmos mirrors (1:N, optionally cascoded) and differential pairs, interdigitated or common-centroid, with dummy fingers at both ends of every row and the matching guard ring (a substrate ring for NMOS, an n-well ring for PMOS). The generator contacts every gate on poly itself, because the kit's PCells leave the gate bare.
+
+| cell | ports | devices |
+|---|---|---|
+| hv_nmirror | D1 D2 D3 D4 G GC VSS | mirror legs W = 17 um, L = 5 um (gm/I 5.0 /V at 25 uA); cascodes W = 17 um, L = 1 um |
+| hv_pmirror | D1 D2 D3 D4 G GC VDD | mirror legs W = 32 um, L = 2.65 um (gm/I 5.0 /V at 25 uA); cascodes L = 1 um |
+| hv_npair | D1 D2 G1 G2 S VSS | W = 16 um, L = 1.6 um per side (gm/I 15 /V at 5 uA) |
+| hv_ppair | D1 D2 G1 G2 S VDD | W = 36 um, L = 1 um per side (gm/I 15 /V at 5 uA) |
+
+The gm/I figures come from ngspice at tt and 27 C with the kit's models.
+
+### Resistor arrays
+
+`ResArray` builds M equal rppd resistors from equal straight segments, each a kit PCell with its own heads and contacts, interleaved so that every resistor's centroid is the array centre, with a dummy segment at both ends of every row. rppd_array8 holds eight resistors of four 1 um by 24.055 um segments each. Its ports are R1A R1B to R8A R8B and VSS. The resistance of each resistor at typ, bcs and wcs is in doc/rppd_array8.rst, which `python3 -m sanlyx.primitives.res_array datasheet` writes from ngspice.
+
+### Capacitor arrays
+
+`CapArray` builds M capacitors from equal cap_cmim units in a common-centroid grid, with a ring of dummy units on the edge whose plates are tied to VSS. cmim_array2 holds C1 and C2, 16 units of 29.5 um by 59.16 um each (41.999 pF per capacitor at cap typ). Its ports are C1T C1B C2T C2B VSS, with T the top plate. Every cap_cmim line of the schematic gives the top plate first, as the LVS expects.
+
+## Layout checks
+
+The project measures two things in its own layouts, besides what signoff judges. `make test` runs both on every signed-off cell.
 
     python3 -m sanlyx.checks.guard_ring build/gds/hbt_quad.gds
 
-reports every npn13G2 that is not enclosed by a closed substrate ring tied to VSS that encloses no device other than npn13G2. An outer ring of a larger cell that also holds MOS devices, resistors or capacitors does not count. It exits with 1 when it finds such a device and with 2 when it can't run (a missing or unreadable file, or a file with no npn13G2).
+reports every npn13G2 that is not enclosed by a closed substrate ring tied to VSS that encloses no device other than npn13G2. An outer ring of a larger cell that also holds MOS gates, n+ Activ, NWell, resistors or capacitors does not count. It exits with 1 when it finds such a device and with 2 when it can't run (a missing or unreadable file, or a file with no npn13G2).
+
+    python3 -m sanlyx.checks.rules build/gds/*.gds
+
+measures the margin of every shape to two kit rules and prints the smallest margin per rule and cell:
+
+| rule | what must hold |
+|---|---|
+| LU.b | every part of an N+ area outside a well lies within 20 um of a substrate tie |
+| M1.e, M1.f | Metal1 space beside a line wider than 0.3 um over a run above 1 um is at least 0.22 um, and 0.6 um where width and run pass 10 um |
+| Mn.e, Mn.f | Metal2 to Metal5 space beside a line wider than 0.39 um over a run above 1 um is at least 0.24 um, and 0.6 um where width and run pass 10 um |
+| TopMetal2 | space beside a line wider than 5 um over a run above 50 um is at least 5 um |
+
+Like the kit's deck, LU.b counts any p+ Activ outside NWell as a tie, contacted or not. The script measures each metal against itself, so it also sees two wide lines too close to each other. A run of the kit's deck on such a case (tests/cases/rules_m1_past.gds, two 0.31 um lines 0.219 um apart) reported nothing, which is why this script is run on every cell. It exits with 1 on a violation and with 2 when it can't run.
 
 ## Layout of the repository
 
