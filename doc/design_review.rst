@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan of the ECCII biquad (Sanlyx architecture) was reviewed for faults that can
-be shown with a concrete failing case, and the plan was then fixed. The first table
-gives, for each fault, the failing case, its severity, the fix now in the plan and
-the test or run that covers it.
+This page holds the faults found in the plan of the ECCII biquad (Sanlyx
+architecture), each shown by a concrete failing case, and the fixes made to the plan
+for them. The first table gives, for each fault, the failing case, its severity, the
+fix now in the plan and the test or run that covers it.
 
 Most of those tests belong to parts that are not built yet. The project now contains
 the library core, the guard_ring generator (signed-off cells sub_ring and

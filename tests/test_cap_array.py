@@ -182,7 +182,7 @@ def hand_farad():
 
 def test_c1_by_hand():
     farad = hand_farad()
-    print(f"C1 by hand {farad * 1e12:.4f} pF, generator {SIGNED.capacitor_farad * 1e12:.4f} pF")
+    print(f"C1 from the hand calculation {farad * 1e12:.4f} pF, generator {SIGNED.capacitor_farad * 1e12:.4f} pF")
     assert (SIGNED.units, SIGNED.unit_width, SIGNED.unit_length) == (16, 29.5, 59.16)
     assert math.isclose(SIGNED.capacitor_farad, farad, rel_tol=1e-9)
     assert abs(farad / 42e-12 - 1) < 0.005
@@ -220,5 +220,5 @@ def test_c1_in_ngspice(root):
     found = re.search(r"farad\s*=\s*(\S+)", result.stdout)
     assert result.returncode == 0 and found, result.stdout + result.stderr
     measured = float(found.group(1))
-    print(f"C1 in ngspice {measured * 1e12:.4f} pF, by hand {hand_farad() * 1e12:.4f} pF")
+    print(f"C1 in ngspice {measured * 1e12:.4f} pF, hand calculation {hand_farad() * 1e12:.4f} pF")
     assert abs(measured / hand_farad() - 1) < 0.01

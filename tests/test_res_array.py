@@ -128,7 +128,7 @@ def test_schematic_lists_every_segment():
     dummies = [device for device in circuit.devices if device.name.startswith("XRDUMMY")]
     assert len(resistors) == 32 and len(dummies) == 4
     assert all(device.nodes == ("VSS", "VSS", "VSS") for device in dummies)
-    wanted = (("w", "1u"), ("l", "24.055u"), ("m", "1"), ("b", "0"))
+    wanted = (("w", "1u"), ("l", "24.055u"), ("b", "0"))
     assert all(device.model == "rppd" and device.params == wanted for device in circuit.devices)
 
     # Walk each series string from its A end to its B end
@@ -194,7 +194,7 @@ def test_one_resistor_matches_the_hand_calculation(typical):
     head = END_SPEC / width
     expected = array.segments * (body + 2 * head)
     print(f"R1 simulated {values[1]:.1f} ohm, "
-          f"by hand {array.segments} x ({body:.1f} + 2 x {head:.1f}) = {expected:.1f} ohm")
+          f"hand calculation {array.segments} x ({body:.1f} + 2 x {head:.1f}) = {expected:.1f} ohm")
     assert abs(values[1] / expected - 1) < 0.02
 
 

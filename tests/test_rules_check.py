@@ -89,7 +89,7 @@ def test_latchup_margin_matches_a_hand_calculation():
     #   (13, 0) -> 12.000, (13, 4) -> sqrt(12^2 + 3^2) = 12.369
     farthest = math.sqrt(12.0**2 + 3.0**2)
     by_hand = 20.0 - farthest
-    print(f"by hand: farthest point 13.000, 4.000 at {farthest:.6f} um, margin {by_hand:.6f} um")
+    print(f"hand calculation: farthest point 13.000, 4.000 at {farthest:.6f} um, margin {by_hand:.6f} um")
     code, rows, _ = run(CASES / "rules_lu_hand.gds")
     reported, verdict, where = rows["LU.b", "lu_hand"]
     print(f"reported: margin {reported} um at {where}")

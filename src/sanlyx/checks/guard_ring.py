@@ -11,20 +11,13 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import kit
-from ..writers import gds
+from .layout import CannotRun, Layers, open_layers
 
 NPN = "npn13G2"
 NET = "VSS"
 
-# Resistor marker layers, which kit.LAYERS does not hold
-MARKERS = {"SalBlock": (28, 0), "RES": (24, 0), "PolyRes": (128, 0)}
-
 NO_RING = "no closed substrate ring"
 NOT_TIED = "ring not tied to VSS"
-
-
-class CannotRun(Exception):
-    """The file cannot be checked, so the check fails without a verdict."""
 
 
 @dataclasses.dataclass(frozen=True)
@@ -85,30 +78,6 @@ class Hole:
 class Ring:
     tied: bool
     holes: list[Hole]
-
-
-class Layers:
-    """Flat shapes of the top cell by kit layer name; a layer the file lacks reads as empty."""
-
-    def __init__(self, layout: db.Layout, top: db.Cell) -> None:
-        self.layout = layout
-        self.top = top
-
-    def index(self, name: str, purpose: int | None = None) -> int | None:
-        number, datatype = kit.LAYERS[name] if name in kit.LAYERS else MARKERS[name]
-        return self.layout.find_layer(number, datatype if purpose is None else purpose)
-
-    def region(self, name: str) -> db.Region:
-        index = self.index(name)
-        if index is None:
-            return db.Region()
-        return db.Region(self.top.begin_shapes_rec(index)).merged()
-
-    def texts(self, name: str, purpose: int | None = None) -> db.Texts:
-        index = self.index(name, purpose)
-        if index is None:
-            return db.Texts()
-        return db.Texts(self.top.begin_shapes_rec(index))
 
 
 def centre(polygon: db.Polygon, dbu: float) -> tuple[float, float]:
@@ -237,13 +206,8 @@ def judge(npn: Npn, rings: list[Ring]) -> str | None:
 
 def check(path: Path, top: str | None = None, echo: Callable[[str], None] = print) -> Report:
     """Check every npn13G2 below the top cell of the GDS at path; raise CannotRun when there is nothing to judge."""
-    echo(f"reading {path}")
-    try:
-        layout, cell = gds.read(Path(path), top)
-    except (OSError, ValueError, RuntimeError) as error:
-        raise CannotRun(str(error)) from None
-    echo(f"top cell {cell.name}")
-    layers = Layers(layout, cell)
+    layers = open_layers(path, top, echo)
+    cell = layers.top
 
     # Find the devices
     npns, others, trans = find_transistors(layers)

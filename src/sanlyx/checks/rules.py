@@ -11,11 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import kit
-from ..writers import gds
-
-# Layers of the kit's DRC deck that kit.LAYERS does not hold
-EXTRA_LAYERS = {"PWell.block": (46, 21), "IND": (27, 0)}
+from .layout import CannotRun, Layers, open_layers
 
 LATCHUP = "LU.b"
 LATCHUP_LIMIT = 20.0
@@ -47,10 +43,6 @@ SPACING = spacing_rules()
 RULE_NAMES = [LATCHUP] + [rule.name for rule in SPACING]
 
 
-class CannotRun(Exception):
-    """The file cannot be measured, so the check fails without a verdict."""
-
-
 @dataclasses.dataclass(frozen=True)
 class Margin:
     rule: str
@@ -68,21 +60,6 @@ class Margin:
     @property
     def measured(self) -> bool:
         return self.verdict != "n/a"
-
-
-class Layers:
-    """Flat, merged shapes of the top cell by layer name; a layer the file lacks reads as empty."""
-
-    def __init__(self, layout: db.Layout, top: db.Cell) -> None:
-        self.layout = layout
-        self.top = top
-
-    def region(self, name: str) -> db.Region:
-        number, datatype = kit.LAYERS[name] if name in kit.LAYERS else EXTRA_LAYERS[name]
-        index = self.layout.find_layer(number, datatype)
-        if index is None:
-            return db.Region()
-        return db.Region(self.top.begin_shapes_rec(index)).merged()
 
 
 def coordinates(x: float, y: float, dbu: float) -> str:
@@ -296,13 +273,7 @@ def spacing(layers: Layers, rule: Spacing) -> Margin:
 
 def measure(path: Path, top: str | None = None, echo: Callable[[str], None] = print) -> list[Margin]:
     """Every rule's smallest margin on the flattened top cell of the GDS at path."""
-    echo(f"reading {path}")
-    try:
-        layout, cell = gds.read(Path(path), top)
-    except (OSError, ValueError, RuntimeError) as error:
-        raise CannotRun(str(error)) from None
-    echo(f"top cell {cell.name}")
-    layers = Layers(layout, cell)
+    layers = open_layers(path, top, echo)
 
     echo(f"measuring {LATCHUP}")
     margins = [latchup(layers)]

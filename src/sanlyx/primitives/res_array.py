@@ -262,7 +262,7 @@ class ResArray(Generator):
         return wires, heights
 
     def subckt(self) -> Subckt:
-        params = (("w", kit.um(self.segment_width)), ("l", kit.um(self.segment_length)), ("m", "1"), ("b", "0"))
+        params = (("w", kit.um(self.segment_width)), ("l", kit.um(self.segment_length)), ("b", "0"))
         devices = []
         for resistor in range(1, self.resistors + 1):
             inside = [f"R{resistor}_{index}" for index in range(1, self.segments)]
