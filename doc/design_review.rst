@@ -167,9 +167,10 @@ Cases from a second reading
 
 The cases below were found by reading the plan and the specification a second time.
 The plan has not been changed for them, so the fix column gives the change to adopt.
-Only S1 could be simulated so far, on the quad alone (HBT quad mismatch, the study's
-300-sample run at tt). Every row is open because the parts that would show the fix
-are not built.
+So far only the parts that exist could be simulated: the quad alone for S1 and S2
+(HBT quad mismatch, the study's 300-sample run at tt) and the resistor array for S2
+(its datasheet). Every row is open because the parts that would show the fix are not
+built.
 
 .. list-table::
    :header-rows: 1
@@ -208,7 +209,11 @@ are not built.
        (about VCM ± 1.2 V at 125 °C and res wcs). Use it for the ECCII topology,
        its DC sweeps and the node-excursion row before the ECCII schematic is
        drawn.
-     - Open until the ECCII's terminal-range sweeps and the envelope bench exist.
+     - The two inputs of the case hold for the built parts. The rppd_array8
+       datasheet gives 28.00 kΩ at res wcs and 125 °C, 1.120 times typical, and
+       the quad study gives 1.47 µA sigma of Z offset at I_B = 50 µA. The range
+       is open until the ECCII's terminal-range sweeps and the envelope bench
+       exist.
    * - S3
      - The self-biased reference has a stable state at zero current. The plan
        requires it to start at every corner within 50 µs for supply ramps of 1 µs
