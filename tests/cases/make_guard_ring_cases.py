@@ -8,6 +8,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from sanlyx.writers import gds
+
 HERE = Path(__file__).resolve().parent
 DBU = 0.001
 
@@ -262,13 +264,7 @@ CASES = {
 
 
 def write(layout: db.Layout, path: Path) -> Path:
-    """Write without timestamps, so that a rerun gives the same bytes."""
-    options = db.SaveLayoutOptions()
-    options.format = "GDS2"
-    options.write_context_info = False
-    options.gds2_write_timestamps = False
-    layout.write(str(path), options)
-    return path
+    return gds.write_layout(layout, path)
 
 
 def garble(source: Path, path: Path) -> Path:

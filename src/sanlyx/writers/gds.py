@@ -7,14 +7,29 @@ from pathlib import Path
 import klayout.db as db
 
 
-def write(cell: db.Cell, path: Path) -> Path:
-    """Write cell and everything below it; PCell variants go out as plain cells, so the file reads without the kit."""
-    path.parent.mkdir(parents=True, exist_ok=True)
+def _options() -> db.SaveLayoutOptions:
+    # Leave out timestamps, so that the same source always gives the same bytes
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
     options.write_context_info = False
+    options.gds2_write_timestamps = False
     options.gds2_max_cellname_length = 32000
-    cell.write(str(path), options)
+    return options
+
+
+def write(cell: db.Cell, path: Path) -> Path:
+    """Write cell and everything below it; PCell variants go out as plain cells, so the file reads without the kit."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    cell.write(str(path), _options())
+    return path
+
+
+def write_layout(layout: db.Layout, path: Path) -> Path:
+    """Write every top cell of a layout."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path), _options())
     return path
 
 
