@@ -6,10 +6,7 @@ from __future__ import annotations
 import argparse
 import csv
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -18,11 +15,12 @@ from pathlib import Path
 
 import numpy as np
 
+from sanlyx import ngspice
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "quad_mismatch.spice"
 RESULT = "quad_mismatch.txt"
 DEVICES = "abcd"
-KIT = "ihp-sg13g2"
 TIMEOUT_SECONDS = 120
 
 BOLTZMANN = 1.380649e-23
@@ -127,25 +125,11 @@ def run_sample(seed: int, folder: Path) -> dict[str, float]:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / RESULT).unlink(missing_ok=True)
 
-    # Set up the kit's start-up file beside the run
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise RuntimeError("PDK_ROOT is not set")
-    spiceinit = Path(pdk_root, KIT, "libs.tech", "ngspice", ".spiceinit")
-    if not spiceinit.is_file():
-        raise RuntimeError(f"{spiceinit} is missing")
-    shutil.copy(spiceinit, folder / ".spiceinit")
-
-    # Run ngspice on one thread
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    command = ["ngspice", "-b", "-D", f"seed={seed}", str(DECK)]
-    completed = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True,
-                               timeout=TIMEOUT_SECONDS)
-    log = completed.stdout + completed.stderr
-    (folder / "ngspice.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
-    if completed.returncode or errors:
-        raise RuntimeError(f"seed {seed}: ngspice exit {completed.returncode}, {errors[:3]}, see {folder / 'ngspice.log'}")
+    # Run ngspice on one thread, with the kit's set-up
+    try:
+        ngspice.run(DECK, folder, defines={"seed": str(seed)}, timeout=TIMEOUT_SECONDS)
+    except RuntimeError as error:
+        raise RuntimeError(f"seed {seed}: {error}") from None
 
     values = read_result(folder / RESULT)
     if int(values["seed"]) != seed:

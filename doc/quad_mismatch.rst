@@ -165,6 +165,6 @@ measured δ through the ideal gain-cell expression only. Note the following limi
 Known messages
 --------------
 
-Every run's ngspice.log contains "The temperature limiting function received NaN"
+Every run's log (quad_mismatch.log in its folder) contains "The temperature limiting function received NaN"
 and notes on dynamic gmin stepping. They appear with the hbt_typ section as well,
 and every operating point converges.

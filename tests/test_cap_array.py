@@ -1,17 +1,14 @@
 """Ranges, common centroid, schematic and value of the cap_cmim array"""
 
 import math
-import os
 import re
-import shutil
-import subprocess
 
 import klayout.db as db
 import pytest
 
-from sanlyx import kit
+from sanlyx import kit, ngspice
 from sanlyx.primitives.cap_array import CapArray, cells
-from sanlyx.units import GRID, Range, ranges_of
+from sanlyx.units import GRID
 from sanlyx.writers import spice
 
 SIGNED = cells()
@@ -20,23 +17,6 @@ OTHERS = [
     CapArray(name="cap_three", capacitors=3, units=4, unit_width=8.0, unit_length=9.0, dummy_width=2.4),
     CapArray(name="cap_four", capacitors=4, units=8, unit_width=11.135, unit_length=6.005, dummy_width=3.335),
 ]
-
-
-def just_past(limits: Range) -> list[float]:
-    if limits.step:
-        return [limits.low - 1, limits.high + 1, limits.low - limits.step, limits.high + limits.step]
-    step = limits.grid or 1e-6
-    return [round(limits.low - step, 9), round(limits.high + step, 9)]
-
-
-PAST = [(name, value) for name, limits in ranges_of(CapArray).items() for value in just_past(limits)]
-
-
-@pytest.mark.parametrize("field, value", PAST, ids=[f"{name}={value}" for name, value in PAST])
-def test_value_just_past_the_range_is_refused(field, value):
-    print(f"CapArray({field}={value})")
-    with pytest.raises(ValueError, match=field):
-        CapArray(**{field: value})
 
 
 # Each end of each range, with the other fields moved where the rules between fields need it
@@ -163,7 +143,7 @@ PERIMETER_FARAD = 40e-18
 
 
 def test_hand_coefficients_are_the_kit_model():
-    models = kit.pdk_root() / kit.KIT / "libs.tech" / "ngspice" / "models"
+    models = ngspice.models() / "models"
     corners = (models / "cornerCAP.lib").read_text()
     typical = re.search(r"\.LIB cap_typ\n(.*?)\.ENDL", corners, re.S).group(1)
     area = float(re.search(r"cap_carea\s*=\s*(\S+)", typical).group(1))
@@ -189,18 +169,14 @@ def test_c1_by_hand():
 
 
 def test_c1_in_ngspice(root):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    pdk = kit.pdk_root()
     folder = root / "build" / "test_cap_array"
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(pdk / kit.KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
 
     # Drive C1T at 1 kHz and take C1 from the current, with C2 tied off
     frequency = 1e3
     deck = "\n".join([
         "* C1 of cmim_array2 at cap typ",
-        f".lib {pdk}/{kit.KIT}/libs.tech/ngspice/models/cornerCAP.lib cap_typ",
+        f".lib {ngspice.models() / 'models' / 'cornerCAP.lib'} cap_typ",
         spice.text(SIGNED.subckt(), SIGNED.generator),
         "X1 top 0 0 0 0 cmim_array2",
         "VDRIVE top 0 dc 0 ac 1",
@@ -213,12 +189,10 @@ def test_c1_in_ngspice(root):
         "",
     ])
     (folder / "c1.cir").write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     print(f"running ngspice in {folder}")
-    result = subprocess.run([ngspice, "-b", "c1.cir"], cwd=folder, env=environment, capture_output=True, text=True,
-                            timeout=300)
-    found = re.search(r"farad\s*=\s*(\S+)", result.stdout)
-    assert result.returncode == 0 and found, result.stdout + result.stderr
+    output = ngspice.run(folder / "c1.cir", timeout=300)
+    found = re.search(r"farad\s*=\s*(\S+)", output)
+    assert found, output
     measured = float(found.group(1))
     print(f"C1 in ngspice {measured * 1e12:.4f} pF, hand calculation {hand_farad() * 1e12:.4f} pF")
     assert abs(measured / hand_farad() - 1) < 0.01

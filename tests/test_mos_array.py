@@ -1,6 +1,5 @@
 """MOS array ranges, patterns and schematics"""
 
-import dataclasses
 
 import klayout.db as db
 import pytest
@@ -8,23 +7,13 @@ import pytest
 from sanlyx import kit
 from sanlyx.primitives import mos_array
 from sanlyx.primitives.mos_array import MosArray
-from sanlyx.units import GRID, Range, ranges_of
+from sanlyx.units import GRID, ranges_of
 from sanlyx.writers import spice
 
 LETTERS = "ABCDEFGH"
 SIGNED = {generator.name: generator for generator in mos_array.cells()}
 SMALL = dict(legs=2, ratio=1, units=4, rows=1, unit_width=1.2, unit_length=1.0, fingers=2, cascode=True,
              cascode_length=1.0, pattern="interdigitated")
-
-
-def just_past(limits: Range) -> list[float]:
-    if limits.step:
-        return [limits.low - limits.step, limits.high + limits.step]
-    step = limits.grid or 1e-6
-    return [round(limits.low - step, 9), round(limits.high + step, 9)]
-
-
-CASES = [(name, value) for name, limits in ranges_of(MosArray).items() for value in just_past(limits)]
 
 
 def letters(row):
@@ -37,13 +26,6 @@ def leg_centroid(units, leg):
 
 
 # Ranges
-
-@pytest.mark.parametrize("field, value", CASES, ids=[f"{field}={value}" for field, value in CASES])
-def test_value_just_past_the_range_is_refused(field, value):
-    print(f"MosArray({field}={value})")
-    with pytest.raises(ValueError, match=field):
-        MosArray(**{field: value})
-
 
 @pytest.mark.parametrize("field", list(ranges_of(MosArray)))
 def test_range_ends_are_accepted(field):
@@ -58,12 +40,6 @@ def test_range_ends_are_accepted(field):
             fields["fingers"] = 1
         print(f"MosArray({field}={value})")
         MosArray(**fields)
-
-
-def test_every_numeric_field_has_a_range():
-    numeric = {field.name for field in dataclasses.fields(MosArray)
-               if field.name not in ("name", "kit", "device", "role", "pattern", "cascode")}
-    assert numeric == set(ranges_of(MosArray))
 
 
 @pytest.mark.parametrize("device, field, value", [

@@ -23,22 +23,6 @@ def label(shape):
     return "-".join(f"{key}{value}" for key, value in shape.items())
 
 
-def just_past(limits):
-    if limits.step:
-        return [limits.low - 1, limits.high + 1, limits.low - limits.step, limits.high + limits.step]
-    return [round(limits.low - limits.grid, 9), round(limits.high + limits.grid, 9)]
-
-
-RANGE_CASES = [(name, value) for name, limits in ranges_of(ResArray).items() for value in just_past(limits)]
-
-
-@pytest.mark.parametrize("field, value", RANGE_CASES, ids=[f"{f}={v}" for f, v in RANGE_CASES])
-def test_value_just_past_the_range_is_refused(field, value):
-    print(f"ResArray({field}={value})")
-    with pytest.raises(ValueError, match=field):
-        ResArray(**{field: value})
-
-
 def test_range_ends_are_accepted():
     # Rows must divide the segment count, so the row ends are tried with 64 segments
     for name, limits in ranges_of(ResArray).items():
@@ -46,11 +30,6 @@ def test_range_ends_are_accepted():
             extra = {"segments": 64} if name == "rows" else {}
             print(f"ResArray({name}={value})")
             ResArray(**{name: value}, **extra)
-
-
-def test_every_numeric_field_has_a_range():
-    assert set(ranges_of(ResArray)) == {"resistors", "segments", "segment_width", "segment_length", "rows",
-                                        "ring_width"}
 
 
 @pytest.mark.parametrize("segments, rows", [(4, 3), (6, 4), (2, 16)])

@@ -56,6 +56,21 @@ def via_stack(cell: db.Cell, lower: str, upper: str, x: float, y: float, pad: fl
             rect(cell, kit.METALS[index], x - half, y - half, x + half, y + half)
 
 
+def riser(cell: db.Cell, x: float, start: float, end: float, from_metal1: bool = True,
+          half_width: float = 0.15, overhang: float = 0.16, shortest: float = 0.5) -> None:
+    """A vertical Metal2 run at x from start to a Via2 onto Metal3 at end, with a Via1 at start where from_metal1."""
+    low, high = min(start, end) - overhang, max(start, end) + overhang
+
+    # Lengthen a short run to the minimum Metal2 area
+    short = shortest - (high - low)
+    if short > 0:
+        low, high = low - short / 2, high + short / 2
+    rect(cell, "Metal2", x - half_width, low, x + half_width, high)
+    if from_metal1:
+        via(cell, "Metal1", x, start)
+    via(cell, "Metal2", x, end)
+
+
 def contacts(cell: db.Cell, left: float, bottom: float, right: float, top: float) -> int:
     """Fill a box with Cont at the minimum pitch, centred; the box is where contact centres may lie plus half a contact."""
     size, space = kit.RULES["Cnt.a"], kit.RULES["Cnt.b"] + 0.02

@@ -9,7 +9,7 @@ import klayout.db as db
 
 from .. import kit
 from ..generator import Generator
-from ..geometry import boundary, nm, pin, rect, via, via_stack
+from ..geometry import boundary, nm, pin, rect, riser, via, via_stack
 from ..units import Count, Micron, Ratio, count, length, quantity
 from ..writers.spice import Device, Subckt
 from .guard_ring import draw_ring
@@ -32,9 +32,6 @@ TRACK_TOP = 2.985
 # Metal2 channels from each terminal to its track, x relative to the unit's centre
 CHANNEL_X = {"C": -1.60, "B": 1.60, "E": 0.0}
 TERMINAL_Y = {"C": 1.13, "B": -1.14, "E": 0.0}
-CHANNEL_HALF = 0.15
-VIA_END = 0.16
-MIN_CHANNEL = 0.5
 
 SPINE_WIDTH = 0.38
 SPINE_PITCH = 2.0
@@ -197,15 +194,5 @@ class HbtQuad(Generator):
 
     @staticmethod
     def _channel(cell: db.Cell, x: float, y: float, terminal: str, net: str) -> None:
-        """A Metal2 run from a terminal to its net's track, with the vias at both ends."""
-        start, end = y + TERMINAL_Y[terminal], y + track_y(net)
-        column = x + CHANNEL_X[terminal]
-        low, high = min(start, end) - VIA_END, max(start, end) + VIA_END
-        # Lengthen a short run to the minimum Metal2 area
-        short = MIN_CHANNEL - (high - low)
-        if short > 0:
-            low, high = low - short / 2, high + short / 2
-        rect(cell, "Metal2", column - CHANNEL_HALF, low, column + CHANNEL_HALF, high)
-        if terminal != "E":
-            via(cell, "Metal1", column, start)
-        via(cell, "Metal2", column, end)
+        """A Metal2 run from a terminal to its net's track; the emitter starts on the PCell's own Metal2."""
+        riser(cell, x + CHANNEL_X[terminal], y + TERMINAL_Y[terminal], y + track_y(net), from_metal1=terminal != "E")

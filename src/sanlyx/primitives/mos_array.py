@@ -9,7 +9,7 @@ import klayout.db as db
 
 from .. import kit
 from ..generator import Generator
-from ..geometry import boundary, contacts, nm, pin, rect, via
+from ..geometry import boundary, contacts, nm, pin, rect, riser, via
 from ..units import Count, Micron, count, length, snap
 from ..writers.spice import Device, Subckt
 from .guard_ring import draw_ring
@@ -501,22 +501,10 @@ class MosArray(Generator):
         drain_x = min((unit.column(index) for index in drains), key=lambda x: abs(x - centre))
         tap_x = min((unit.column(index) for index in sources), key=lambda x: abs(x - centre))
         drain, gate, source = self.nets(unit)
-        via(cell, "Metal1", tap_x, top + GATE_VIA)
-        self._stub(cell, drain_x, middle, self.plan.track_above(unit.row, drain))
-        self._stub(cell, tap_x, top + GATE_VIA, self.plan.track_above(unit.row, gate))
+        riser(cell, drain_x, middle, self.plan.track_above(unit.row, drain), from_metal1=False)
+        riser(cell, tap_x, top + GATE_VIA, self.plan.track_above(unit.row, gate))
         if not rail_sources:
-            via(cell, "Metal1", tap_x, unit.y + SOURCE_VIA)
-            self._stub(cell, tap_x, unit.y + SOURCE_VIA, self.plan.track_below(unit.row, source))
-
-    @staticmethod
-    def _stub(cell: db.Cell, x: float, start: float, end: float) -> None:
-        """A Metal2 run from a Via1 at start to a Via2 on the track at end."""
-        low, high = min(start, end) - VIA_END, max(start, end) + VIA_END
-        short = MIN_STUB - (high - low)
-        if short > 0:
-            low, high = low - short / 2, high + short / 2
-        rect(cell, "Metal2", x - STUB_HALF, low, x + STUB_HALF, high)
-        via(cell, "Metal2", x, end)
+            riser(cell, tap_x, unit.y + SOURCE_VIA, self.plan.track_below(unit.row, source))
 
 
 def cells() -> list[MosArray]:

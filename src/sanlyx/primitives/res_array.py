@@ -5,21 +5,17 @@ from __future__ import annotations
 import argparse
 import dataclasses
 import functools
-import os
 import re
-import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 import klayout.db as db
 
-from .. import kit
+from .. import kit, ngspice
 from ..generator import Generator
 from ..geometry import boundary, nm, pin, rect, via
 from ..units import Count, Micron, count, length
-from ..writers import spice
 from ..writers.spice import Device, Subckt
 from .guard_ring import draw_ring
 
@@ -343,38 +339,22 @@ def cells() -> ResArray:
                     rows=2, ring_width=0.5)
 
 
-def ngspice_version() -> str:
-    program = shutil.which("ngspice")
-    if program is None:
-        raise RuntimeError("ngspice is not on PATH")
-    result = subprocess.run([program, "--version"], capture_output=True, text=True, timeout=60)
-    found = re.search(r"ngspice-\S+", result.stdout)
-    if found is None:
-        raise RuntimeError(f"ngspice --version printed no version: {result.stdout!r}")
-    return found.group(0)
-
-
 def simulate(generator: ResArray, corner: str, folder: Path,
              temperatures: tuple[int, ...] = TEMPERATURES) -> dict[int, dict[int, float]]:
     """Resistance in ohm of every resistor of the schematic at each temperature, from ngspice operating points."""
-    program = shutil.which("ngspice")
-    if program is None:
-        raise RuntimeError("ngspice is not on PATH")
     if corner not in CORNERS:
         raise ValueError(f"corner = {corner!r} is outside its range, {', '.join(CORNERS)}")
-    root = kit.pdk_root()
-    models = root / kit.KIT / "libs.tech" / "ngspice"
-    if not (models / "models" / "cornerRES.lib").is_file():
-        raise RuntimeError(f"the kit's cornerRES.lib is missing under {models}")
+    library = ngspice.models() / "models" / "cornerRES.lib"
+    if not library.is_file():
+        raise RuntimeError(f"the kit's cornerRES.lib is missing at {library}")
 
-    # Write the schematic and the deck beside the kit's .spiceinit
+    # Write the schematic and the deck
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(models / ".spiceinit", folder / ".spiceinit")
     netlist = generator.spice(folder)
     count = generator.resistors
     lines = [f"* {generator.name} resistance at {corner}",
-             f".lib {models / 'models' / 'cornerRES.lib'} {corner}",
+             f".lib {library} {corner}",
              f".include {netlist.name}",
              f"X1 {' '.join(generator.port_names)} {generator.name}",
              "VSS VSS 0 0"]
@@ -390,17 +370,11 @@ def simulate(generator: ResArray, corner: str, folder: Path,
     deck = folder / f"{generator.name}_{corner}.cir"
     deck.write_text("\n".join(lines))
 
-    # Run ngspice on one thread
-    environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(root), OMP_NUM_THREADS="1")
-    result = subprocess.run([program, "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                            env=environment, timeout=600)
-    (folder / f"{deck.stem}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^error", result.stdout + result.stderr, re.I | re.M):
-        raise RuntimeError(f"ngspice failed on {deck} (see {deck.stem}.log)")
+    output = ngspice.run(deck)
 
     # Read one value for every resistor at every temperature
     values: dict[int, dict[int, float]] = {temperature: {} for temperature in temperatures}
-    for found in re.finditer(r"^resistance (\S+) (\d+) (\S+)\s*$", result.stdout, re.M):
+    for found in re.finditer(r"^resistance (\S+) (\d+) (\S+)\s*$", output, re.M):
         value = float(found.group(3))
         if not 0 < value < float("inf"):
             raise RuntimeError(f"ngspice gave R{found.group(2)} = {found.group(3)} ohm (see {deck.stem}.log)")
@@ -415,7 +389,7 @@ def simulate(generator: ResArray, corner: str, folder: Path,
 
 def datasheet(root: Path) -> Path:
     generator = cells()
-    version = ngspice_version()
+    version = ngspice.version()
     folder = root / "build" / "datasheet" / generator.name
 
     # Simulate every corner
