@@ -165,13 +165,14 @@ def test_cases_are_rebuilt_byte_for_byte(tmp_path):
 
 def test_library_cells(tmp_path):
     paths = []
-    for name, generator in cells().items():
+    drawn = {name: generator for name, generator in cells().items() if generator.has_layout}
+    for name, generator in drawn.items():
         print(f"building {name}")
         layout, cell = generator.build()
         paths.append(gds.write(cell, tmp_path / f"{name}.gds"))
     code, rows, lines = run(*paths)
     print("\n".join(lines))
-    for name in cells():
+    for name in drawn:
         assert {rule for rule, cell in rows if cell == name} == set(RULE_NAMES)
     failed = sorted(f"{rule} on {cell}" for (rule, cell), row in rows.items() if row[1] == "FAIL")
     assert code == 0, f"library cells violate {', '.join(failed)}"

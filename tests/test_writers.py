@@ -76,6 +76,8 @@ def test_lef_refuses_a_label_on_no_metal():
 
 def test_lef_of_every_library_cell_matches_its_layout():
     for name, generator in cells().items():
+        if not generator.has_layout:
+            continue
         layout, cell = generator.build()
         size, pins, obstructions = parse(lef.text(cell, generator.generator))
         outline = db.Region(cell.begin_shapes_rec(layout.layer(189, 4))).bbox()

@@ -22,14 +22,16 @@ def build(names: list[str], root: Path, refresh: bool) -> int:
     for name in names or list(known):
         started = time.time()
         generator = known[name]
-        layout, cell = generator.build()
-        gds.write(cell, root / "build" / "gds" / f"{name}.gds")
         spice_path = generator.spice(root / "build" / "cells")
-        lef_path = lef.write(cell, generator.generator, root / "build" / "lef" / f"{name}.lef")
+        views = [(spice_path, "cells")]
+        if generator.has_layout:
+            layout, cell = generator.build()
+            gds.write(cell, root / "build" / "gds" / f"{name}.gds")
+            views.append((lef.write(cell, generator.generator, root / "build" / "lef" / f"{name}.lef"), "lef"))
 
         # Refresh the committed views
         if refresh:
-            for built, folder in ((spice_path, "cells"), (lef_path, "lef")):
+            for built, folder in views:
                 (root / folder).mkdir(exist_ok=True)
                 shutil.copyfile(built, root / folder / built.name)
         print(f"built {name} in {time.time() - started:.1f} s")

@@ -40,6 +40,11 @@ class Generator:
     def ports(self) -> tuple[str, ...]:
         return self.subckt().ports
 
+    @property
+    def has_layout(self) -> bool:
+        """False for a cell that is signed off on its schematic until its layout is drawn."""
+        return True
+
     def subckt(self) -> spice.Subckt:
         raise NotImplementedError
 

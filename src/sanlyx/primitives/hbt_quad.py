@@ -62,7 +62,7 @@ class HbtQuad(Generator):
     wired as dummies, so the array and its centroid stay as they are."""
 
     name: str = "hbt_quad"
-    units: Count = count(12, 2, 32, step=2)
+    units: Count = count(12, 2, 128, step=2)
     emitter_ratio_a: Ratio = quantity(1.0, 0.0625, 1.0)
     ring_width: Micron = length(0.5, 0.3, 5.0)
     ring_clearance: Micron = length(0.4, 0.4, 10.0)
