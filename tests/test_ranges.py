@@ -5,6 +5,7 @@ import dataclasses
 import pytest
 
 from sanlyx import kit
+from sanlyx.blocks.eccii import Eccii
 from sanlyx.primitives.guard_ring import GuardRing
 from sanlyx.primitives.cap_array import CapArray
 from sanlyx.primitives.hbt_quad import HbtQuad
@@ -12,7 +13,7 @@ from sanlyx.primitives.mos_array import MosArray
 from sanlyx.primitives.res_array import ResArray
 from sanlyx.units import Range, ranges_of
 
-GENERATORS = [GuardRing, HbtQuad, MosArray, ResArray, CapArray]
+GENERATORS = [GuardRing, HbtQuad, MosArray, ResArray, CapArray, Eccii]
 
 
 def just_past(limits: Range) -> list[float]:
@@ -37,7 +38,8 @@ def test_value_just_past_the_range_is_refused(generator, field, value):
         generator(**{field: value})
 
 
-# MosArray, ResArray and CapArray tie fields together, so their own tests accept the range ends
+# MosArray, ResArray and CapArray tie fields together, so their own tests accept the range ends;
+# the polarity of Eccii is a choice of +1 or -1, tested in test_eccii
 @pytest.mark.parametrize("generator", [GuardRing, HbtQuad])
 def test_range_ends_are_accepted(generator):
     for name, limits in ranges_of(generator).items():
@@ -53,7 +55,7 @@ def test_range_ends_are_accepted(generator):
 def test_every_numeric_field_has_a_range(generator):
     checked = set(ranges_of(generator))
     numeric = {field.name for field in dataclasses.fields(generator)
-               if field.name not in ("name", "kit", "well", "device", "role", "pattern", "cascode")}
+               if field.name not in ("name", "kit", "well", "device", "role", "pattern", "cascode", "polarity")}
     assert numeric == checked
 
 

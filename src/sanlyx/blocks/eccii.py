@@ -218,7 +218,8 @@ class Eccii(Generator):
         self._amp_high(parts, "OP", "NP", "VRP", "OPG")
 
         # Compensate with Miller capacitors and MOS nulling resistors
-        side = micron(math.sqrt(self.miller / CMIM_DENSITY) * 1e6)
+        # MIM area in um2 is the capacitance over the density per um2
+        side = micron(math.sqrt(self.miller / CMIM_DENSITY))
         parts.add(Device("XCCN", ("X", "MCN"), "cap_cmim", (("w", side), ("l", side))))
         parts.nmos("MRZN", "MCN", "VDD", "GN", self.nulling_width, self.nulling_length)
         parts.add(Device("XCCP", ("X", "MCP"), "cap_cmim", (("w", side), ("l", side))))

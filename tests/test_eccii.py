@@ -1,0 +1,50 @@
+"""The ECCII generator's netlist"""
+
+import re
+
+import pytest
+
+from sanlyx.blocks.eccii import CMIM_DENSITY, PORTS, Eccii, cells
+from sanlyx.writers import spice
+
+
+def lines_of(generator: Eccii) -> list[str]:
+    return spice.text(generator.subckt(), generator.generator).splitlines()
+
+
+def test_ports_follow_the_architecture():
+    for generator in cells():
+        assert lines_of(generator)[1] == f".subckt {generator.name} " + " ".join(PORTS)
+
+
+def test_miller_capacitors_hold_the_field_value():
+    # A MIM of w x l um2 at 1.5 fF/um2; a unit slip of 1e6 in the side once gave farads here
+    generator = Eccii()
+    caps = [line for line in lines_of(generator) if " cap_cmim " in line]
+    assert len(caps) == 2
+    for line in caps:
+        w = float(re.search(r"\bw=([0-9.e+-]+)u", line).group(1))
+        l = float(re.search(r"\bl=([0-9.e+-]+)u", line).group(1))
+        assert w * l * CMIM_DENSITY == pytest.approx(generator.miller, rel=1e-3)
+
+
+def test_polarity_only_swaps_the_output_collectors():
+    plus = [line for line in lines_of(Eccii(name="x", polarity=1))[2:]]
+    minus = [line for line in lines_of(Eccii(name="x", polarity=-1))[2:]]
+    changed = [(a, b) for a, b in zip(plus, minus) if a != b]
+    assert len(plus) == len(minus)
+    assert changed, "the two polarities give the same netlist"
+    for a, b in changed:
+        assert a.split()[0] == b.split()[0]
+        assert set(re.findall(r"\bP[34]\b", a + b)) == {"P3", "P4"}
+
+
+@pytest.mark.parametrize("polarity", [0, 2, -2])
+def test_polarity_outside_plus_or_minus_one_is_refused(polarity):
+    with pytest.raises(ValueError, match="polarity"):
+        Eccii(polarity=polarity)
+
+
+def test_gain_quad_name_follows_the_unit_count():
+    assert Eccii().quad == "gain_quad"
+    assert Eccii(quad_units=24).quad == "gain_quad24"

@@ -20,7 +20,16 @@ The library is proved on the electronically tunable second-order filter of the E
 
 The generators are in `sanlyx.primitives`. Every cell above passes DRC, LVS, PEX and LEF in `signoff run`, and the areas are the figures of that run. signoff's LVS needs at least one device in a schematic, so each ring is signed off around one device of the kind that it guards. Other generators call `draw_ring` to put the same ring around their own contents.
 
-Everything else of the specification (the ECCII, the bias block, the biquad, its benches and the studies) is not built yet. Each such part is a row of `signoff/pending`, which CI prints.
+Cells that exist as schematics only, judged by signoff on the schematic (`layout = ""` in signoff/sanlyx.toml) until their layouts are drawn:
+
+| cell | generator | contents |
+|---|---|---|
+| gain_quad | `hbt_quad.HbtQuad(units=96)` | the ECCII's translinear quad, 96 units per device in a 20 by 20 grid with its dummy ring, 484 npn13G2 instances; its layout builds but is not signed off yet |
+| eccii, eccii_minus | `sanlyx.blocks.eccii.Eccii` | the ECCII+ and ECCII- at 3.3 V: a complementary-input, class-AB, Miller-compensated follower from Y to X, cascoded copies of its output devices, the translinear gain cell on gain_quad and 1:2 output mirrors with regulated cascodes; `polarity` picks +1 or -1 |
+
+The ECCII's bench `k` (benches/k.spice) is part of the sign-off; benches/eccii_ac.spice is written and was run once at tt with `signoff sim`, but it is not in the configuration yet. The package `sanlyx.analysis` holds the scripts that the ECCII benches will post-process with: `fft` (HD2, HD3 and THD of a coherent record that ngspice wrote with `wrdata`) and `terminal_range` (the terminal range and its margin against the required range at SIGNOFF_TEMP).
+
+Everything else of the specification (the ECCII's other benches and layout, the bias block, the biquad and the studies) is not built yet. Each such part is a row of `signoff/pending`, which CI prints.
 
 ## Set-up
 
@@ -114,7 +123,8 @@ Like the kit's deck, LU.b counts any p+ Activ outside NWell as a tie, contacted 
 
 | path | contents |
 |---|---|
-| src/sanlyx/ | the package: units, kit access, writers, primitives and checks |
+| src/sanlyx/ | the package: units, kit access, writers, primitives, blocks, checks and analysis scripts |
+| benches/ | ngspice decks in signoff's format |
 | cells/, lef/ | generated SPICE subcircuits and LEF abstracts, committed |
 | signoff/ | the signoff configuration, the locked limits copied from the project's lock, and `pending` |
 | tests/ | pytest tests, with inputs written here in tests/cases/ and the fault patches in tests/faults/ |
