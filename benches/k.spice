@@ -1,6 +1,8 @@
 ECCII+ current gain: DC slope of i_z over i_x
 * X returns to VCM through 25 kOhm and a 0 V sense of i_x; Z is held at VCM + ydc by a 0 V sense.
-* Y steps from VCM + ydc - 0.125 V to VCM + ydc + 0.125 V; the slope between the ends is k.
+* Y is swept in 25 mV steps from VCM -/+ 0.125 V out to VCM + ydc +/- 0.125 V, so that every point starts
+* from the one before (an OP taken directly at VCM + 0.8 V did not converge in 20 minutes at fast_cold);
+* k is the slope between VCM + ydc - 0.125 V and VCM + ydc + 0.125 V. ydc must lie on the 25 mV grid.
 * Currents are taken into the terminals, so i_x = -i(vsx) and i_z = -i(vsz).
 .param kratio = 1
 .param ydc = 0
@@ -17,7 +19,9 @@ iib ib 0 {kratio * 2 * ia}
 * kratio as a node voltage, for the control block
 vkr kr 0 {kratio}
 
-vy y yd {vcm + ydc}
+vy y yd {vcm}
+* ydc as a source value, for the control block
+vydc ydcn 0 {ydc}
 vdy yd 0 0
 xdut y x z ia1 ia2 ib if vdd 0 eccii
 rx x xs 25k
@@ -27,11 +31,26 @@ vzs zs 0 {vcm + ydc}
 
 .option noopiter
 .control
-dc vdy -0.125 0.125 0.125
+let yoff = @vydc[dc]
+let sg = yoff >= 0 ? 1 : -1
+let begin = -0.125 * sg
+let stop = yoff + 0.125 * sg
+let step = 0.025 * sg
+let n0v = floor(abs(yoff) / 0.025 + 0.5)
+let n1v = n0v + 10
+set n0 = $&n0v
+set n1 = $&n1v
+dc vdy $&begin $&stop $&step
+* Refuse a ydc off the grid: the two points must sit 0.125 V either side of VCM + ydc
+let miss = abs(v(yd)[$n0] - yoff + 0.125 * sg) + abs(v(yd)[$n1] - yoff - 0.125 * sg)
+if miss > 1e-9
+  echo "ydc is not on the 25 mV grid"
+  quit 1
+end
 let ix = -i(vsx)
 let iz = -i(vsz)
-let k = (iz[2] - iz[0]) / (ix[2] - ix[0])
-let kn = k / v(kr)[1]
+let k = (iz[$n1] - iz[$n0]) / (ix[$n1] - ix[$n0])
+let kn = k / v(kr)[0]
 echo "k = $&k"
 echo "k_over_nominal = $&kn"
 .endc
