@@ -6,14 +6,15 @@ import dataclasses
 import math
 
 from ..generator import Generator
+from ..primitives.cap_array import AREA_FARAD
 from ..units import Count, Farad, Micron, Ratio, count, length, quantity
 from ..writers.spice import Device, Subckt
 
 PORTS = ("Y", "X", "Z", "IA1", "IA2", "IB", "IF", "VDD", "VSS")
 POLARITIES = (1, -1)
 
-# MIM capacitance per area of cap_cmim, F/um2
-CMIM_DENSITY = 1.5e-15
+# MIM capacitance per area of cap_cmim, F/um2, as the capacitor arrays use it
+CMIM_DENSITY = AREA_FARAD
 
 # Width steps that the kit's PCells draw without trouble
 WIDTH_GRID = 0.01
