@@ -225,5 +225,95 @@ built.
        settling time at every corner.
      - Open until the bias block and its start-up bench exist.
 
+Cases from the review of the changed plan
+-----------------------------------------
+
+The plan was changed for S1 to S3. The copies and the output mirrors became 1:2, the
+ECCII's own quad has 96 units per device, the terminal range is required per
+temperature, the envelope bench holds a range margin, and the bias block has a
+start-up bench. The change was reviewed with the specification and the plan alone,
+with small ngspice runs on the kit's models, and the fixes below are now in the plan.
+Beta, the gain cell's alpha-only k error, its device delay and the arithmetic of HD2,
+offset, supply and THD were found sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 31 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The cold range assumed low R at cold, but the res corner does not follow
+       temperature. At ss, −40 °C and res wcs, R is 27.23 kΩ (1.089 of typical),
+       so node 1 in mode 4 peaks at 1.03 V, and at 1.11 V with its 3-sigma offset,
+       against the VCM ± 0.95 V then required at the cold corners. None of the five
+       paired corners runs this case.
+     - Serious
+     - The required range is set per temperature from the largest R at that
+       temperature, VCM ± 1.2 V at −40 °C and 27 °C. The crossing study gains
+       slow and cold with RC high at 3.3 V.
+     - Partly covered. The terminal-range post script
+       (``python3 -m sanlyx.analysis.terminal_range``) holds 1.20 V at −40 °C and
+       27 °C and 1.25 V at 125 °C and refuses any other temperature, and its tests
+       check each value and the margin on hand-made sweeps. Bench eccii_range at
+       slow_cold (not yet in the sign-off configuration) and the crossing
+       slow_cold_rc_high (the crossing study is not written) are open.
+   * - R14
+     - At 125 °C and res wcs (28.00 kΩ), node 1 in mode 4 reaches 1.144 V with its
+       offset, 6 mV inside the VCM ± 1.15 V then required. The residual excess
+       phase that the f0 budget allows (+0.5 %) raises Q and takes the peak to
+       1.093 V, k at its systematic limits adds 1.6 %, and the systematic Z and
+       Y-X offsets add 12 to 19 mV, about 1.21 V in all. A THD row at IOUT cannot
+       see a clipping node 1, which reads only 0.58 % THD at 95 % of its peak in
+       mode 4.
+     - Serious
+     - The required range includes those terms, VCM ± 1.25 V at 125 °C. The
+       envelope bench holds range_margin_v, the required range less each node's
+       excursion plus its 3-sigma offset, at least 0 in every mode.
+     - Partly covered. The terminal-range post script holds 1.25 V at 125 °C, and
+       its tests include a hand case that misses it by 30 mV. Bench eccii_ac (not
+       yet in the sign-off configuration) sets Z at VCM ± 1.25 V for r_z. Bench
+       eccii_range at the hot corners (not yet in the sign-off configuration) and
+       the envelope bench's range_margin_v in every mode are open until they and
+       the biquad exist.
+   * - R15
+     - The biquad now holds 3872 npn13G2 instances against 648. A 333 µs transient
+       of the eight quads alone took 139 s, so the THD row at five corners and the
+       THD Monte Carlo row at 30 samples cost about 100 CPU minutes with a
+       four-period record, about 50 minutes on two cores before any other bench.
+     - Serious
+     - THD and envelope transients take one coherent period after half a period
+       of settling, and the biquad's first issue times one extracted lp_thd run
+       before it sets the CI plan. No corner, row or sample is cut.
+     - Open until the biquad and its lp_thd bench exist and the two-core CI time
+       is measured. The FFT script (``sanlyx.analysis.fft``) that the short record
+       needs measures a single coherent period and refuses an incoherent record,
+       as its tests show.
+   * - R16
+     - Halving x doubles the gain cell's noise referred to its signal. The LP
+       output noise from 1 kHz to 1 MHz rises from about 11 to 21 nA rms, and the
+       dynamic range at 25 µA falls from 64 to 59 dB.
+     - Minor
+     - The dynamic range is taken at the 1 % THD level, which lies above 25 µA.
+       The legs, copies and mirrors are sized at low gm/I so that their noise
+       stays below the gain cell's shot noise.
+     - Open until the biquad and its lp_noise bench exist (stretch row
+       dynamic_range). The noise of the ECCII schematic has not been simulated.
+   * - R17
+     - The plan predicts 0.1275 % HD2 sigma against a 0.15 % requirement, and a
+       30-sample sigma spreads by about 13 %, so a cell exactly as predicted fails
+       about 8 % of seed sets.
+     - Minor
+     - The gain-cell study decides the unit count on 300 samples. The CI row on
+       the 30 fixed seeds stays at 0.15 %.
+     - Open until the gain-cell study has run and bench eccii_hd2 (not yet in the
+       sign-off configuration) has its rows. Until then gain_quad keeps the plan's
+       96 units per device, which the ECCII netlist tests check by the quad's
+       name. The FFT script that the HD2 bench uses is covered by its tests,
+       including a square-law record compared with a hand calculation.
+
 When you change the architecture later, the change gets the same review, and its
 findings are added here in the same form.

@@ -119,6 +119,7 @@ REFUSED = [
     ("incoherent", "fft_incoherent.txt", [], "not coherent"),
     ("missing", "fft_missing.txt", [], "no such file"),
     ("garbled", "fft_garbled.txt", [], "line 201 is not numbers"),
+    ("garbled_first", "fft_garbled_first.txt", [], "line 1 is not numbers"),
     ("nan", "fft_nan.txt", [], "line 101 has value 'nan', not a finite number"),
     ("short", "fft_short.txt", [], "record holds 400 samples, expected 512 or 513"),
     ("spacing_past", "fft_spacing_past.txt", [], "not evenly spaced"),

@@ -73,6 +73,13 @@ def garbled() -> str:
     return "".join(lines)
 
 
+def garbled_first() -> str:
+    """A first line of text that is not the wr_vecnames header."""
+    lines = record(times(), DISTORTED).splitlines(keepends=True)
+    lines[0] = "Error: no such vector\n"
+    return "".join(lines)
+
+
 def with_nan() -> str:
     stamps = times()
     return "".join(line(t, math.nan if i == 100 else DISTORTED(t)) for i, t in enumerate(stamps))
@@ -95,6 +102,7 @@ CASES: dict[str, Callable[[], str]] = {
     "two_vectors": two_vectors,
     "incoherent": lambda: record(times(periods=1.01), DISTORTED),
     "garbled": garbled,
+    "garbled_first": garbled_first,
     "nan": with_nan,
     "short": lambda: record(times(count=400), DISTORTED),
     "spacing_inside": lambda: record(moved(256, 0.99e-6), DISTORTED),

@@ -155,7 +155,8 @@ def read_record(path: Path) -> tuple[np.ndarray, np.ndarray]:
         try:
             row = [float(token) for token in tokens]
         except ValueError:
-            if width is None and not any(looks_numeric(token) for token in tokens):
+            # Take a text line as the header only where wr_vecnames puts it, above the data and led by time
+            if width is None and tokens[0].lower() == "time" and not any(looks_numeric(token) for token in tokens):
                 width, first = len(tokens), number
                 continue
             raise ValueError(f"line {number} is not numbers: {line.strip()[:60]!r}") from None

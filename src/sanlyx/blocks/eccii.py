@@ -76,7 +76,8 @@ class Eccii(Generator):
     output_cascode_p_width: Micron = length(30.0, 1.0, 120.0, WIDTH_GRID)
     output_cascode_length: Micron = length(1.0, 0.5, 10.0, WIDTH_GRID)
     copy_units: Count = count(4, 2, 8)
-    copy_trim: Ratio = quantity(1.0, 0.98, 1.02)
+    # Widen the copies 0.48 % to centre k at I_B / I_A = 1 between slow_hot (0.9911) and fast_cold (0.9994)
+    copy_trim: Ratio = quantity(1.0048, 0.98, 1.02)
 
     # Drain references of the output devices
     reference_n_width: Micron = length(1.0, 0.3, 10.0, WIDTH_GRID)

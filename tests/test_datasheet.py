@@ -1,0 +1,253 @@
+"""ECCII datasheet from signoff's spec tables"""
+
+from __future__ import annotations
+
+import contextlib
+import importlib.util
+import io
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from sanlyx import datasheet
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+FOLDER = CASES / "datasheet"
+CONFIG = FOLDER / "config.toml"
+RUN = "signoff sim signoff/sanlyx.toml k --corner tt --schematic --samples 0 -j 1"
+DATE = "2025-01-01"
+
+
+def load_cases():
+    spec = importlib.util.spec_from_file_location("make_datasheet_cases", CASES / "make_datasheet_cases.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def call(case: str, out: Path, *options: str) -> tuple[int, str]:
+    """Run main in this process from the project root; return the exit code and stderr."""
+    argv = ["--spec", str(FOLDER / case), "--config", str(CONFIG), "--run", RUN, "--date", DATE,
+            "--out", str(out), *options]
+    err = io.StringIO()
+    cwd = Path.cwd()
+    os.chdir(ROOT)
+    try:
+        with contextlib.redirect_stderr(err):
+            code = datasheet.main(argv)
+    finally:
+        os.chdir(cwd)
+    last = err.getvalue().strip().splitlines()[-1:] or ["(nothing on stderr)"]
+    print(f"{case}: exit {code}; {last[0]}")
+    return code, err.getvalue()
+
+
+def page(case: str, tmp_path: Path) -> str:
+    out = tmp_path / "eccii.rst"
+    code, err = call(case, out)
+    assert code == 0, err
+    return out.read_text()
+
+
+def rows_of(text: str, row: str, title: str = "Row {}") -> list[tuple[str, ...]]:
+    """The body of the list-table under the heading of a row."""
+    lines = text.splitlines()
+    start = lines.index(title.format(row))
+    found: list[list[str]] = []
+    for line in lines[start + 2:]:
+        if line and line[0] in "=-~^" and set(line) == {line[0]}:
+            break
+        if line.startswith("   * - "):
+            found.append([line[7:]])
+        elif line.startswith("     - ") and found:
+            found[-1].append(line[7:])
+    return [tuple(cells) for cells in found[1:]]
+
+
+def paragraph_of(text: str, row: str) -> str:
+    lines = text.splitlines()
+    return lines[lines.index(f"Row {row}") + 3]
+
+
+# Figures in the table
+
+def test_figure_appears_with_its_corner_and_value(tmp_path):
+    text = page("good", tmp_path)
+    table = rows_of(text, "k_error")
+    print("\n".join(" | ".join(cells) for cells in table))
+    assert ("tt", "0.5", "0", "0.9912", "0.9912", "1") in table
+    assert ("slow_cold", "1", "0", "0.9931", "0.9931", "1") in table
+    assert ("fast_hot", "0.5", "0", "1.0004", "1.0004", "1") in table
+    assert "Bench k" in text and "The figure is k_over_nominal of bench k." in paragraph_of(text, "k_error")
+
+
+def test_corners_and_points_follow_the_configuration(tmp_path):
+    table = rows_of(page("good", tmp_path), "k_error")
+    assert [cells[:3] for cells in table] == [("tt", "0.5", "0"), ("tt", "1", "0"), ("slow_cold", "0.5", "0"),
+                                              ("slow_cold", "1", "0"), ("fast_hot", "0.5", "0"),
+                                              ("fast_hot", "1", "0")]
+
+
+def test_point_that_the_run_lacks_reads_not_run(tmp_path):
+    text = page("good", tmp_path)
+    assert ("slow_cold", "0.5", "0", "not run", "not run", "not run") in rows_of(text, "k_error")
+    assert rows_of(text, "eccii_r_x") == [("tt", "not run", "not run", "not run"),
+                                          ("slow_cold", "not run", "not run", "not run")]
+    assert ("tt", "1", "-0.8", "not run", "not run", "not run") in rows_of(text, "k_unity_systematic")
+
+
+def test_row_that_the_run_left_out_reads_not_run(tmp_path):
+    text = page("bench_k", tmp_path)
+    for row in ("k_error_mc", "eccii_r_x", "eccii_tau"):
+        print(f"{row}: {paragraph_of(text, row)}")
+        assert "This run did not simulate it" in paragraph_of(text, row)
+        assert all(cells[-3:] == ("not run",) * 3 for cells in rows_of(text, row))
+    assert ("tt", "1", "0", "0.996432", "0.996432", "1") in rows_of(text, "k_error")
+
+
+def test_rows_of_other_cells_are_left_out(tmp_path):
+    text = page("good", tmp_path)
+    assert "lp_f0" not in text and "LP f0" not in text
+
+
+def test_samples_give_least_greatest_and_count(tmp_path):
+    text = page("good", tmp_path)
+    assert rows_of(text, "k_error_mc") == [("tt", "1", "0", "0.9947", "0.9981", "3")]
+    assert "least and greatest of its 3 mismatch samples" in paragraph_of(text, "k_error_mc")
+
+
+# Least and greatest
+
+@pytest.mark.parametrize("case, tt, cold, worst", [
+    ("low_first", "0.9871", "1.0123", "0.9871 at tt kratio=1.0 ydc=0.0"),
+    ("high_first", "1.0123", "0.9871", "0.9871 at slow_cold kratio=1.0 ydc=0.0"),
+])
+def test_unequal_values_in_either_order(tmp_path, case, tt, cold, worst):
+    text = page(case, tmp_path)
+    table = rows_of(text, "k_error")
+    assert ("tt", "1", "0", tt, tt, "1") in table
+    assert ("slow_cold", "1", "0", cold, cold, "1") in table
+    assert f"The worst value is {worst}." in paragraph_of(text, "k_error")
+    assert rows_of(text, "k_error_mc") == [("tt", "1", "0", "0.9903", "1.0021", "3")]
+
+
+@pytest.mark.parametrize("case", ["low_first", "high_first"])
+def test_figure_keeps_the_values_it_picked(case):
+    entries = datasheet.collect(datasheet.load_config(CONFIG, ROOT), FOLDER / case)
+    sampled = next(entry for entry in entries if entry.row.name == "k_error_mc").figures[0]
+    print(f"{case}: least {sampled.least.where}, greatest {sampled.greatest.where}")
+    assert (sampled.least.number, sampled.greatest.number, sampled.count) == (0.9903, 1.0021, 3)
+    expected = ("sample 1", "sample 3") if case == "low_first" else ("sample 3", "sample 1")
+    assert sampled.least.where.endswith(expected[0]) and sampled.greatest.where.endswith(expected[1])
+
+
+# Limits and the run
+
+def test_row_with_a_limit_shows_the_limit(tmp_path):
+    text = page("good", tmp_path)
+    assert "Its limit is at least 0.97, at most 1.03, and its status in this run is met on the schematic." \
+        in paragraph_of(text, "k_error")
+    assert "Its limit is at most 100 ohm, and its status in this run is not measured." \
+        in paragraph_of(text, "eccii_r_x")
+    assert "It has no limit, and its status in this run is measured on the schematic (stretch)." \
+        in paragraph_of(text, "eccii_tau")
+
+
+def test_page_names_its_generator_and_its_run(tmp_path):
+    text = page("good", tmp_path)
+    first = text.splitlines()[0]
+    print(first)
+    assert first.startswith(".. Generated by python3 -m sanlyx.datasheet --spec ")
+    assert "--date 2025-01-01" in first
+    assert f"made on {DATE} with the command below" in text
+    assert f"\n   {RUN}\n" in text
+
+
+def test_ports_follow_the_generator(tmp_path):
+    table = rows_of(page("good", tmp_path), "Ports", title="{}")
+    assert [cells[0] for cells in table] == list(datasheet.PORTS)
+
+
+def test_page_is_valid_restructuredtext(tmp_path):
+    core = pytest.importorskip("docutils.core")
+    warnings = io.StringIO()
+    core.publish_string(page("good", tmp_path), writer_name="null",
+                        settings_overrides={"warning_stream": warnings, "report_level": 1})
+    assert warnings.getvalue() == ""
+
+
+# Refused inputs
+
+@pytest.mark.parametrize("case, words", [
+    ("missing_values", "values.csv: missing"),
+    ("missing_table", "table.md: missing"),
+    ("empty_values", "values.csv: line 1 is not the header"),
+    ("garbled_header", "values.csv: line 1 is not the header"),
+    ("garbled_value", "values.csv:4: value '0.99x1' is not a number"),
+    ("garbled_fields", "values.csv:4: 4 fields, expected 5"),
+    ("garbled_where", "values.csv:4: where 'slow_cold kratio ydc'"),
+    ("garbled_table", "table.md:4: 7 columns, expected 8"),
+    ("unknown_row", "row 'k_error_old' is not a row of the configuration"),
+    ("unknown_corner", "corner 'cold' is not configured"),
+    ("disagreeing", "table.md:4: row k_error reads least 0.9913"),
+])
+def test_missing_or_garbled_input_fails(tmp_path, case, words):
+    out = tmp_path / "eccii.rst"
+    code, err = call(case, out)
+    assert code == datasheet.REFUSED
+    assert words in err
+    assert not out.exists()
+
+
+def test_missing_configuration_fails(tmp_path):
+    code, err = call("good", tmp_path / "eccii.rst", "--config", str(FOLDER / "nokit.toml"))
+    assert code == datasheet.REFUSED and "nokit.toml: missing configuration" in err
+
+
+def test_configuration_without_rows_of_the_cell_fails(tmp_path):
+    code, err = call("good", tmp_path / "eccii.rst", "--cell", "bias")
+    assert code == datasheet.REFUSED and "no row of cell bias" in err
+
+
+@pytest.mark.parametrize("date", ["2025-13-01", "01.01.2025", ""])
+def test_bad_date_is_refused(tmp_path, date):
+    with pytest.raises(SystemExit) as stopped:
+        call("good", tmp_path / "eccii.rst", "--date", date)
+    assert stopped.value.code == 2
+
+
+def test_included_rows_come_before_the_own_rows():
+    config = datasheet.load_config(CONFIG, ROOT)
+    names = [row.name for row in config.rows]
+    print(names)
+    assert names == ["lp_f0", "k_error", "k_error_mc", "eccii_r_x", "eccii_tau", "k_unity_systematic"]
+    assert config.corners == ("tt", "slow_cold", "fast_hot") and config.typical == "tt"
+
+
+# Command line and cases
+
+def test_command_line_end_to_end(tmp_path):
+    out = tmp_path / "eccii.rst"
+    env = dict(os.environ)
+    env["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT / "src"), env.get("PYTHONPATH")]))
+    command = [sys.executable, "-m", "sanlyx.datasheet", "--spec", "tests/cases/datasheet/good",
+               "--config", "tests/cases/datasheet/config.toml", "--run", RUN, "--date", DATE, "--out", str(out)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=env, timeout=120)
+    print(result.stderr)
+    assert result.returncode == 0 and result.stdout == ""
+    assert "wrote" in result.stderr and out.read_text().startswith(".. Generated by python3 -m sanlyx.datasheet")
+
+
+def test_cases_are_rebuilt_byte_for_byte(tmp_path):
+    written = load_cases().main(tmp_path)
+    print(f"rebuilt {len(written)} case files")
+    assert written
+    for path in written:
+        committed = FOLDER / path.relative_to(tmp_path / "datasheet")
+        assert path.read_bytes() == committed.read_bytes(), f"{committed} differs from the rebuilt case"
+    committed = {path.relative_to(FOLDER) for path in FOLDER.rglob("*") if path.is_file()}
+    assert committed == {path.relative_to(tmp_path / "datasheet") for path in written}
