@@ -121,7 +121,7 @@ class Eccii(Generator):
 
     # Regulation amplifiers
     amp_width: Micron = length(8.0, 1.0, 40.0, WIDTH_GRID)
-    amp_length: Micron = length(4.0, 0.5, 20.0, WIDTH_GRID)
+    amp_length: Micron = length(2.0, 0.5, 20.0, WIDTH_GRID)
     amp_tail_units: Count = count(2, 1, 8)
     amp_shift_n_width: Micron = length(8.0, 0.5, 40.0, WIDTH_GRID)
     amp_shift_p_width: Micron = length(16.0, 0.5, 80.0, WIDTH_GRID)
