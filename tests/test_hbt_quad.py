@@ -91,3 +91,21 @@ def test_drawn_units_sit_where_the_placement_says(units):
     shift = (drawn[0][0] - wanted[0][0], drawn[0][1] - wanted[0][1])
     assert drawn == sorted((x + shift[0], y + shift[1]) for x, y in wanted)
     assert all(outline.contains(db.Point(x, y)) for x, y in drawn)
+
+
+def test_self_heating_is_left_out_only_where_asked():
+    from sanlyx.library import cells
+    from sanlyx.writers import spice
+
+    library = cells()
+    quiet = spice.text(library["gain_quad"].subckt(), "test")
+    plain = spice.text(library["hbt_quad"].subckt(), "test")
+    print(f"gain_quad: {quiet.count('selft=0')} units without self-heating")
+    assert quiet.count("selft=0") == quiet.count(" npn13G2 ") == 484
+    assert "selft" not in plain
+
+
+@pytest.mark.parametrize("value", [0, 1, "False", None])
+def test_self_heating_must_be_a_bool(value):
+    with pytest.raises(ValueError, match="self_heating"):
+        HbtQuad(units=12, self_heating=value)

@@ -55,7 +55,7 @@ def test_range_ends_are_accepted(generator):
 def test_every_numeric_field_has_a_range(generator):
     checked = set(ranges_of(generator))
     numeric = {field.name for field in dataclasses.fields(generator)
-               if field.name not in ("name", "kit", "well", "device", "role", "pattern", "cascode", "polarity")}
+               if field.name not in ("name", "kit", "well", "device", "role", "pattern", "cascode", "polarity", "self_heating")}
     assert numeric == checked
 
 

@@ -19,8 +19,8 @@ CMIM_DENSITY = AREA_FARAD
 # Width steps that the kit's PCells draw without trouble
 WIDTH_GRID = 0.01
 
-# The npn13G2 unit of the quads and of the cascode bias replica
-NPN = (("Nx", "1"), ("le", "0.9u"), ("we", "0.07u"))
+# The npn13G2 unit of the cascode bias replica, without self-heating as in gain_quad
+NPN = (("Nx", "1"), ("le", "0.9u"), ("we", "0.07u"), ("selft", "0"))
 
 
 def micron(value: float) -> str:

@@ -64,10 +64,14 @@ class HbtQuad(Generator):
     name: str = "hbt_quad"
     units: Count = count(12, 2, 128, step=2)
     emitter_ratio_a: Ratio = quantity(1.0, 0.0625, 1.0)
+    # False passes selft=0 to every unit, which takes the kit's thermal node out of the model
+    self_heating: bool = True
     ring_width: Micron = length(0.5, 0.3, 5.0)
     ring_clearance: Micron = length(0.4, 0.4, 10.0)
 
     def validate(self) -> None:
+        if not isinstance(self.self_heating, bool):
+            raise ValueError(f"self_heating = {self.self_heating!r} is outside its range, True or False")
         active = self.emitter_ratio_a * self.units
         if abs(active - round(active)) > 1e-9 or round(active) % 2 or round(active) < 2:
             raise ValueError(f"emitter_ratio_a = {self.emitter_ratio_a!r} is outside its range: "
@@ -124,6 +128,8 @@ class HbtQuad(Generator):
         dummies = 0
         for unit in self.placement():
             params = (("Nx", "1"), ("le", "0.9u"), ("we", "0.07u"))
+            if not self.self_heating:
+                params += (("selft", "0"),)
             if unit.device is None:
                 dummies += 1
                 devices.append(Device(f"XQDUMMY{dummies}", ("VSS", "VSS", "VSS", "VSS"), "npn13G2", params))
