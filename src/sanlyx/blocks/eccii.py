@@ -53,7 +53,7 @@ class Eccii(Generator):
     amp_bias_length: Micron = length(5.0, 1.0, 20.0, WIDTH_GRID)
 
     # Follower input stage
-    tail_units: Count = count(2, 1, 8)
+    tail_units: Count = count(3, 1, 8)
     fold_units: Count = count(2, 1, 8)
     fold_mirror_width: Micron = length(2.0, 0.5, 20.0, WIDTH_GRID)
     fold_mirror_length: Micron = length(2.0, 0.5, 10.0, WIDTH_GRID)
@@ -89,9 +89,9 @@ class Eccii(Generator):
     reference_follower_length: Micron = length(1.0, 0.5, 10.0, WIDTH_GRID)
 
     # Miller compensation
-    miller: Farad = quantity(0.55e-12, 0.1e-12, 5e-12, "F")
+    miller: Farad = quantity(0.65e-12, 0.1e-12, 5e-12, "F")
     nulling_width: Micron = length(1.0, 0.3, 10.0, WIDTH_GRID)
-    nulling_length: Micron = length(2.0, 0.5, 20.0, WIDTH_GRID)
+    nulling_length: Micron = length(1.5, 0.5, 20.0, WIDTH_GRID)
 
     # Gain cell
     sink_width: Micron = length(10.0, 1.0, 40.0, WIDTH_GRID)
@@ -122,7 +122,7 @@ class Eccii(Generator):
     # Regulation amplifiers
     amp_width: Micron = length(8.0, 1.0, 40.0, WIDTH_GRID)
     amp_length: Micron = length(2.0, 0.5, 20.0, WIDTH_GRID)
-    amp_tail_units: Count = count(2, 1, 8)
+    amp_tail_units: Count = count(3, 1, 8)
     amp_shift_n_width: Micron = length(8.0, 0.5, 40.0, WIDTH_GRID)
     amp_shift_p_width: Micron = length(16.0, 0.5, 80.0, WIDTH_GRID)
     amp_shift_length: Micron = length(4.0, 0.5, 20.0, WIDTH_GRID)
