@@ -45,6 +45,7 @@ rzs z vcm 1e12
 
 {sources}
 .control
+set num_threads=1
 set wr_singlescale
 {runs}
 .endc

@@ -46,7 +46,6 @@ def test_minus_changes_title_polarity_and_cell_only():
 
 @pytest.mark.parametrize("text, says", [
     ("Some bench\n.param polarity = 1\nxdut y x z ia1 ia2 ib if vdd 0 eccii\n", "title"),
-    ("ECCII+ bench\nxdut y x z ia1 ia2 ib if vdd 0 eccii\n", "0 lines"),
     ("ECCII+ bench\n.param polarity = 1\n.param polarity = 1\nxdut y x z ia1 ia2 ib if vdd 0 eccii\n", "2 lines"),
     ("ECCII+ bench\n.param polarity = 1\nxdut y x z ia1 ia2 ib if vdd 0 eccii_minus\n", "0 instances"),
     ("ECCII+ bench\n.param polarity = 1\nxdut y x z ia1 vdd 0 eccii\n", "0 instances"),
@@ -55,6 +54,11 @@ def test_minus_changes_title_polarity_and_cell_only():
 def test_minus_refuses_a_deck_it_cannot_change(text, says):
     with pytest.raises(decks.DeckError, match=says):
         decks.minus_text(text, "bad.spice")
+
+
+def test_minus_of_a_deck_without_polarity_changes_the_cell_only():
+    minus = decks.minus_text("ECCII+ bench\nxdut y x z ia1 ia2 ib if vdd 0 eccii\n", "plus.spice")
+    assert minus.splitlines()[2:] == ["xdut y x z ia1 ia2 ib if vdd 0 eccii_minus"]
 
 
 def test_minus_refuses_a_missing_deck(tmp_path):

@@ -169,16 +169,22 @@ def test_harmonics_below_nyquist_are_measured():
 
 def test_command_line_prints_the_figures_and_nothing_else():
     code, stdout, _ = run("fft_distorted.txt")
-    print("expected the four figures named hd2_*")
+    print("expected the five figures named hd2_*")
     assert code == 0
-    assert stdout == "hd2_hd2_pct = 1\nhd2_hd3_pct = 0.5\nhd2_thd_pct = 1.11803399\nhd2_fund = 2.5e-05\n"
+    named = figures(stdout)
+    assert list(named) == ["hd2_hd2_pct", "hd2_hd3_pct", "hd2_hd2_signed_pct", "hd2_thd_pct", "hd2_fund"]
+    assert stdout.startswith("hd2_hd2_pct = 1\nhd2_hd3_pct = 0.5\nhd2_hd2_signed_pct = ")
+    assert stdout.endswith("\nhd2_thd_pct = 1.11803399\nhd2_fund = 2.5e-05\n")
+
+    # The second harmonic of this case is a sine, in quadrature with the square of the fundamental
+    assert abs(named["hd2_hd2_signed_pct"]) < 1e-9
 
 
 def test_empty_prefix_and_absolute_path_without_signoff_dir():
     code, stdout, _ = run(CASES / "fft_distorted.txt", folder=None, prefix="")
-    print("expected the four figures without a prefix")
+    print("expected the five figures without a prefix")
     assert code == 0
-    assert stdout == "hd2_pct = 1\nhd3_pct = 0.5\nthd_pct = 1.11803399\nfund = 2.5e-05\n"
+    assert list(figures(stdout)) == ["hd2_pct", "hd3_pct", "hd2_signed_pct", "thd_pct", "fund"]
 
 
 def test_relative_path_follows_signoff_dir(tmp_path):
@@ -187,8 +193,9 @@ def test_relative_path_follows_signoff_dir(tmp_path):
     named = figures(stdout)
     print(f"read hd2.txt from {tmp_path}: {named}")
     assert code == 0
-    assert list(named) == ["law_hd2_pct", "law_hd3_pct", "law_thd_pct", "law_fund"]
+    assert list(named) == ["law_hd2_pct", "law_hd3_pct", "law_hd2_signed_pct", "law_thd_pct", "law_fund"]
     assert named["law_hd2_pct"] == pytest.approx(1.5425, rel=1e-6)
+    assert named["law_hd2_signed_pct"] == pytest.approx(1.5425, rel=1e-6)
 
 
 def test_harmonic_range_sets_the_thd():
@@ -249,3 +256,22 @@ def test_cases_are_rebuilt_byte_for_byte(tmp_path):
     assert written
     for path in written:
         assert path.read_bytes() == (CASES / path.name).read_bytes(), f"{path.name} differs from the committed case"
+
+
+@pytest.mark.parametrize("law", [0.02, -0.02])
+@pytest.mark.parametrize("shift", [0.0, 1.1, -2.5])
+def test_signed_hd2_keeps_the_sign_of_the_square_law(law, shift):
+    # y = x + a x^2 with x = sin(wt + shift): HD2 is a / 2 of the amplitude whatever the phase, and so is its sign
+    times = np.arange(513) / (512 * FREQUENCY)
+    x = np.sin(2 * np.pi * FREQUENCY * times + shift)
+    result = fft.measure(times, x + law * x * x, FREQUENCY, points=512)
+    print(f"a = {law}, shift {shift}: HD2 {result.hd_pct(2):.6f} %, signed {result.hd_signed_pct(2):.6f} %")
+    assert result.hd_pct(2) == pytest.approx(100 * abs(law) / 2, rel=1e-9)
+    assert result.hd_signed_pct(2) == pytest.approx(100 * law / 2, rel=1e-9)
+
+
+def test_signed_hd2_of_an_inverted_output_keeps_the_sign():
+    # An inverting cell y = -x + a x^2 has HD2 of sign a against its own fundamental
+    times = np.arange(513) / (512 * FREQUENCY)
+    x = np.sin(2 * np.pi * FREQUENCY * times)
+    assert fft.measure(times, -x + 0.02 * x * x, FREQUENCY, points=512).hd_signed_pct(2) == pytest.approx(1.0)

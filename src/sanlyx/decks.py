@@ -8,7 +8,7 @@ from collections.abc import Sequence
 from pathlib import Path
 
 # Decks of the ECCII+ that have an ECCII- twin, in benches/
-PLUS_DECKS = ("k", "eccii_ac")
+PLUS_DECKS = ("k", "eccii_ac", "eccii_hd2")
 
 TITLE = re.compile(r"^ECCII\+ ")
 POLARITY = re.compile(r"^\.param polarity = 1$", re.MULTILINE)
@@ -25,10 +25,10 @@ def minus_text(text: str, source: str) -> str:
     if len(lines) < 2 or not TITLE.match(lines[0]):
         raise DeckError(f"{source}: the title line does not start with 'ECCII+ '")
 
-    # Change exactly one polarity line and one instance
+    # Change the polarity line, where the deck has one, and exactly one instance
     body, polarities = POLARITY.subn(".param polarity = -1", lines[1])
-    if polarities != 1:
-        raise DeckError(f"{source}: {polarities} lines '.param polarity = 1', expected one")
+    if polarities > 1:
+        raise DeckError(f"{source}: {polarities} lines '.param polarity = 1', expected at most one")
     body, instances = INSTANCE.subn(r"\1 eccii_minus", body)
     if instances != 1:
         raise DeckError(f"{source}: {instances} instances of eccii with nine ports, expected one")

@@ -31,6 +31,15 @@ class Result:
     points: int
     harmonic_pct: tuple[tuple[int, float], ...]
     thd_pct: float
+    signed_pct: tuple[tuple[int, float], ...] = ()
+
+    def hd_signed_pct(self, order: int) -> float:
+        """The harmonic's part in phase with the fundamental raised to its order, so that y = x + a x^2 gives
+        HD2 with the sign of a whatever the phase of x; its mismatch sigma then keeps the sign of each sample."""
+        for harmonic, percent in self.signed_pct:
+            if harmonic == order:
+                return percent
+        raise KeyError(f"harmonic {order} was not measured")
 
     def hd_pct(self, order: int) -> float:
         for harmonic, percent in self.harmonic_pct:
@@ -133,7 +142,13 @@ def measure(times: Sequence[float] | np.ndarray, values: Sequence[float] | np.nd
     percents = tuple((harmonic, 100 * amplitude / fundamental_amplitude)
                      for harmonic, amplitude in zip(chosen, harmonic_amplitudes))
     thd = 100 * math.sqrt(sum(amplitude ** 2 for amplitude in harmonic_amplitudes)) / fundamental_amplitude
-    return Result(fundamental_amplitude, periods, length, percents, thd)
+
+    # Project each harmonic on the fundamental's phase times its order
+    phase = np.angle(spectrum[periods])
+    signed = tuple((harmonic, float(100 * amplitude / fundamental_amplitude
+                                    * math.cos(np.angle(spectrum[periods * harmonic]) - harmonic * phase)))
+                   for harmonic, amplitude in zip(chosen, harmonic_amplitudes))
+    return Result(fundamental_amplitude, periods, length, percents, thd, signed)
 
 
 def read_record(path: Path) -> tuple[np.ndarray, np.ndarray]:
@@ -215,6 +230,8 @@ def prefix_name(text: str) -> str:
 
 def figures(result: Result, prefix: str = "") -> list[tuple[str, float]]:
     named = [(f"hd{harmonic}_pct", result.hd_pct(harmonic)) for harmonic in PRINTED if harmonic in result.harmonics]
+    if 2 in result.harmonics:
+        named.append(("hd2_signed_pct", result.hd_signed_pct(2)))
     named += [("thd_pct", result.thd_pct), ("fund", result.fundamental)]
     return [(f"{prefix}_{name}" if prefix else name, value) for name, value in named]
 
@@ -223,7 +240,8 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(
         prog="python3 -m sanlyx.analysis.fft",
         description="Print the harmonic distortion of one ngspice wrdata record of whole periods as 'name = number' "
-                    "lines: PREFIX_hd2_pct and PREFIX_hd3_pct where the range holds them, PREFIX_thd_pct "
+                    "lines: PREFIX_hd2_pct and PREFIX_hd3_pct where the range holds them, PREFIX_hd2_signed_pct "
+                    "(HD2 with the sign of the square-law term), PREFIX_thd_pct "
                     "(root-sum-square over the range) and PREFIX_fund (peak, unit of the data). "
                     "Exit code 0 when measured, 2 when the record is refused.")
     parser.add_argument("--file", required=True, help="wrdata file, relative to $SIGNOFF_DIR when it is set")

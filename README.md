@@ -24,10 +24,12 @@ Cells that exist as schematics only, judged by signoff on the schematic (`layout
 
 | cell | generator | contents |
 |---|---|---|
-| gain_quad | `hbt_quad.HbtQuad(units=96)` | the ECCII's translinear quad, 96 units per device in a 20 by 20 grid with its dummy ring, 484 npn13G2 instances; its layout builds but is not signed off yet |
+| gain_quad | `hbt_quad.HbtQuad(units=96, self_heating=False)` | the ECCII's translinear quad, 96 units per device in a 20 by 20 grid with its dummy ring, 484 npn13G2 instances; its layout builds but is not signed off yet |
 | eccii, eccii_minus | `sanlyx.blocks.eccii.Eccii` | the ECCII+ and ECCII- at 3.3 V: a complementary-input, class-AB, Miller-compensated follower from Y to X, cascoded copies of its output devices, the translinear gain cell on gain_quad and 1:2 output mirrors with regulated cascodes; `polarity` picks +1 or -1 |
 
-The ECCII's bench `k` (benches/k.spice) is part of the sign-off; benches/eccii_ac.spice is written and was run once at tt with `signoff sim`, but it is not in the configuration yet. The package `sanlyx.analysis` holds the scripts that the ECCII benches will post-process with: `fft` (HD2, HD3 and THD of a coherent record that ngspice wrote with `wrdata`) and `terminal_range` (the terminal range and its margin against the required range at SIGNOFF_TEMP).
+The ECCII's benches are in benches/ and in signoff/sanlyx.toml, each for both cells: `k` (the DC slope of i_z over i_x with X into 25 kOhm, at I_B / I_A = 0.5, 1 and 2 and Y at VCM - 0.8, VCM and VCM + 0.8 V), `eccii_ac` (the follower's unity-gain bandwidth and phase margin, r_x, r_z and the delay tau) and `cascode_loops` (a command bench that breaks each regulated cascode of the Z mirrors at its gate and reads the loop gain by double injection). Each ECCII- deck is written from its ECCII+ deck by `python3 -m sanlyx.decks`; run it after you edit a deck, because a test compares them. The package `sanlyx.analysis` holds the scripts that benches post-process with: `fft` (HD2, HD3 and THD of a coherent record that ngspice wrote with `wrdata`), `terminal_range` (the terminal range and its margin against the required range at SIGNOFF_TEMP) and `loop_gain` (Middlebrook's combination of the two injections and the phase margin). `python3 -m sanlyx.datasheet` writes doc/eccii.rst from a sign-off run's spec/ folder.
+
+gain_quad and the cascode replica of the ECCII pass `selft=0` to the kit's npn13G2, which takes its thermal node out of the model. No unit of the quad dissipates more than 3 uW (about 30 mK of self-heating), while the thermal nodes of 484 instances made the DC solution take minutes of gmin stepping at some corners. hbt_quad keeps the kit's default.
 
 Everything else of the specification (the ECCII's other benches and layout, the bias block, the biquad and the studies) is not built yet. Each such part is a row of `signoff/pending`, which CI prints.
 
