@@ -115,8 +115,10 @@ class Eccii(Generator):
     mirror_n_length: Micron = length(2.0, 0.5, 10.0, WIDTH_GRID)
     mirror_n_cascode_width: Micron = length(60.0, 2.0, 200.0, WIDTH_GRID)
     mirror_cascode_length: Micron = length(0.5, 0.45, 5.0, WIDTH_GRID)
-    mirror_bias_p_width: Micron = length(2.0, 0.3, 10.0, WIDTH_GRID)
-    mirror_bias_n_width: Micron = length(1.0, 0.3, 10.0, WIDTH_GRID)
+    # Wider bias diodes lift the mirrors' input cascodes toward the rails for Z's swing; past about 7 um (PMOS)
+    # and 1.3 um (NMOS) the input device leaves saturation and r_z falls at the other end of the range
+    mirror_bias_p_width: Micron = length(7.0, 0.3, 10.0, WIDTH_GRID)
+    mirror_bias_n_width: Micron = length(1.3, 0.3, 10.0, WIDTH_GRID)
     mirror_bias_length: Micron = length(4.0, 0.5, 20.0, WIDTH_GRID)
 
     # Regulation amplifiers
