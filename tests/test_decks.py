@@ -99,3 +99,41 @@ def test_k_refuses_a_ydc_off_the_grid(tmp_path, ydc):
     with pytest.raises(RuntimeError, match="ngspice failed"):
         k_deck(tmp_path, "k", kratio=1.0, ydc=ydc, gain=0.7)
     assert "ydc is not on the 50 mV grid" in (tmp_path / "k.log").read_text()
+
+
+# The operating-point deck's figures, against the stand-in's own values
+
+OP_FAKE = ROOT / "tests" / "cases" / "fake_eccii_op.spice"
+
+
+def op_deck(tmp_path: Path, kratio: float, **nets: float) -> dict[str, float]:
+    body = (BENCHES / "eccii_op.spice").read_text().split("\n", 1)[1]
+    settings = " ".join(f"{name}={value}" for name, value in nets.items())
+    text = f"op deck on the stand-in\n.param vdd=3.3\n.include {OP_FAKE}\n{body}.param kratio={kratio}\n"
+    text = text.replace(" eccii\n", f" eccii {settings}\n", 1)
+    path = tmp_path / "op.sp"
+    path.write_text(text)
+    return figures(ngspice.run(path))
+
+
+def test_op_deck_reads_the_offsets_and_the_supply(tmp_path):
+    # V_X - V_Y is the stand-in's 1 mV; with X open i_z is its 1 uA offset; VDD draws 100 uA plus I_B
+    result = op_deck(tmp_path, kratio=2.0)
+    print(result)
+    assert result["offset_yx_mv"] == pytest.approx(1.0, rel=1e-6)
+    assert result["z_offset_ua"] == pytest.approx(1.0, rel=1e-6)
+    assert result["idd_ua"] == pytest.approx(3.3 / 33e3 * 1e6 + 100, rel=1e-3)
+
+
+# (A) qa - ed, (B) ia2 - ed with ia2 at 25 uA * 10 kOhm, (C) c3 - ib and (D) c4 - ib with ib at 3.3 - 0.5 V,
+# (R) kg - ke; each case puts the greatest on another device, and two cases swap C and D
+@pytest.mark.parametrize("nets, expected", [
+    ({"qa": 2.6, "ed": 1.2}, 1.4),
+    ({"qa": 0.1, "ed": -1.1}, 1.35),
+    ({"c3": 4.2, "c4": 4.1}, 1.4),
+    ({"c3": 4.1, "c4": 4.2}, 1.4),
+    ({"kg": 2.69, "ke": 1.2}, 1.49),
+])
+def test_op_deck_takes_the_greatest_collector_emitter_voltage(tmp_path, nets, expected):
+    result = op_deck(tmp_path, kratio=1.0, **nets)
+    assert result["vce_max_v"] == pytest.approx(expected, abs=1e-6)

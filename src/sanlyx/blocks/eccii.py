@@ -311,6 +311,14 @@ class Eccii(Generator):
         parts.nmos("MDN", "GN", "ENB", "VSS", 0.5, 0.5)
         parts.pmos("MDP", "GP", "EN", "VDD", 1.0, 0.5)
 
+        # Shut the class-AB control and the Z mirrors too, whose cascode biases go off with IF and leave their
+        # gates to leakage; the mirrors then drove up to 7 mA through Z at code 0 (slow_cold)
+        parts.nmos("MDABN", "VABN", "ENB", "VSS", 0.5, 0.5)
+        parts.pmos("MDABP", "VABP", "EN", "VDD", 1.0, 0.5)
+        parts.pmos("MDP3", "P3", "EN", "VDD", 1.0, 0.5)
+        parts.pmos("MDP4", "P4", "EN", "VDD", 1.0, 0.5)
+        parts.nmos("MDFZ", "FZ", "ENB", "VSS", 0.5, 0.5)
+
     def _amp_high(self, parts: Parts, tag: str, sense: str, reference: str, out: str) -> None:
         """Drive a PMOS cascode gate so that sense, near VDD, equals reference."""
         unit_n = (self.bias_n_width, self.amp_bias_length)

@@ -1,0 +1,54 @@
+ECCII- at code 0: supply current and the leakage of Y and Z
+* Written by python3 -m sanlyx.decks from benches/eccii_off.spice; edit that deck, not this one
+* IA1, IA2, IB and IF are all 0 A, so their pins are left open as the bias block's switched-off legs
+* leave them. X returns to VCM through 25 kOhm, and vsdd senses the cell's VDD pin.
+* rshunt puts 10 TOhm from every node to ground, because many nodes at code 0 are held only by
+* femtoampere leakage. Without it the OP does not converge at tt: gmin and source stepping fail, and
+* the transient OP that follows ends on a state that is not a DC solution (0.35 mA into Z). The shunts'
+* own current shows in idd_off_ua (3.9 uA at 100 GOhm, 0.29 uA at 1 TOhm and 2.9 nA at 10 TOhm, tt),
+* so the figure is an upper bound, and in iy_off_na as about 0.9 pA per volt.
+* Each figure is a separate OP, because a DC sweep from one point to the next fell back to gmin and
+* source stepping at most points at fast_hot and did not finish in 10 minutes.
+* Currents are taken into the terminals, so i_y = i(vsy) and i_z = i(vsz).
+.param vcm = {vdd / 2}
+
+vdd vdd 0 {vdd}
+vcm vcm 0 {vcm}
+vsdd vdd vddc 0
+
+vy yd 0 {vcm}
+vsy yd y 0
+xdut y x z ia1 ia2 ib if vddc 0 eccii_minus
+rx x vcm 25k
+vsz zs z 0
+vz zs 0 {vcm}
+
+.option noopiter rshunt=1e13
+.control
+let vc = @vcm[dc]
+
+* Supply current with Y and Z at VCM
+op
+let idd = i(vsdd) * 1e6
+echo "idd_off_ua = $&idd"
+
+* Y input current at VCM - 1 V and VCM + 1 V
+foreach dy -1 1
+  let ylevel = vc + $dy
+  alter vy dc = $&ylevel
+  op
+  let iy = i(vsy) * 1e9
+  echo "iy_off_na = $&iy"
+end
+alter vy dc = $&vc
+
+* Z leakage at VCM - 1.25 V and VCM + 1.25 V
+foreach dz -1.25 1.25
+  let zlevel = vc + $dz
+  alter vz dc = $&zlevel
+  op
+  let iz = i(vsz) * 1e9
+  echo "iz_off_na = $&iz"
+end
+.endc
+.end
