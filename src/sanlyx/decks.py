@@ -8,7 +8,7 @@ from collections.abc import Sequence
 from pathlib import Path
 
 # Decks of the ECCII+ that have an ECCII- twin, in benches/
-PLUS_DECKS = ("k", "eccii_ac", "eccii_hd2", "eccii_op", "eccii_off")
+PLUS_DECKS = ("k", "eccii_ac", "eccii_hd2", "eccii_op", "eccii_off", "eccii_range")
 
 TITLE = re.compile(r"^ECCII\+ ")
 POLARITY = re.compile(r"^\.param polarity = 1$", re.MULTILINE)

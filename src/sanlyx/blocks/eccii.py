@@ -76,8 +76,8 @@ class Eccii(Generator):
     output_cascode_p_width: Micron = length(30.0, 1.0, 120.0, WIDTH_GRID)
     output_cascode_length: Micron = length(1.0, 0.5, 10.0, WIDTH_GRID)
     copy_units: Count = count(4, 2, 8)
-    # Widen the copies 0.48 % to centre k at I_B / I_A = 1 between slow_hot (0.9911) and fast_cold (0.9994)
-    copy_trim: Ratio = quantity(1.0048, 0.98, 1.02)
+    # Widen the copies 0.42 % to centre k at I_B / I_A = 1 between slow_hot and fast_cold (0.9956 and 1.0048)
+    copy_trim: Ratio = quantity(1.0042, 0.98, 1.02)
 
     # Drain references of the output devices
     reference_n_width: Micron = length(1.0, 0.3, 10.0, WIDTH_GRID)
@@ -115,10 +115,10 @@ class Eccii(Generator):
     mirror_n_length: Micron = length(2.0, 0.5, 10.0, WIDTH_GRID)
     mirror_n_cascode_width: Micron = length(60.0, 2.0, 200.0, WIDTH_GRID)
     mirror_cascode_length: Micron = length(0.5, 0.45, 5.0, WIDTH_GRID)
-    # Wider bias diodes lift the mirrors' input cascodes toward the rails for Z's swing; past about 7 um (PMOS)
-    # and 1.3 um (NMOS) the input device leaves saturation and r_z falls at the other end of the range
-    mirror_bias_p_width: Micron = length(7.0, 0.3, 10.0, WIDTH_GRID)
-    mirror_bias_n_width: Micron = length(1.3, 0.3, 10.0, WIDTH_GRID)
+    # Wider bias diodes lift r_z at the ends of Z's range (1.8 MOhm at worst with 7 and 1.3 um), but they put
+    # the mirrors' input devices at the edge of saturation, and k then rose to 1.07 at I_B / I_A = 2
+    mirror_bias_p_width: Micron = length(2.0, 0.3, 10.0, WIDTH_GRID)
+    mirror_bias_n_width: Micron = length(1.0, 0.3, 10.0, WIDTH_GRID)
     mirror_bias_length: Micron = length(4.0, 0.5, 20.0, WIDTH_GRID)
 
     # Regulation amplifiers
