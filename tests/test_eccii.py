@@ -5,6 +5,7 @@ import re
 import pytest
 
 from sanlyx.blocks.eccii import CMIM_DENSITY, PORTS, Eccii, cells
+from sanlyx.primitives.cap_array import cmim_farad
 from sanlyx.writers import spice
 
 
@@ -18,14 +19,16 @@ def test_ports_follow_the_architecture():
 
 
 def test_miller_capacitors_hold_the_field_value():
-    # A MIM of w x l um2 at 1.5 fF/um2; a unit slip of 1e6 in the side once gave farads here
+    # A MIM of w x l um2 at 1.5 fF/um2 and 40 aF/um of edge; a unit slip of 1e6 in the side once gave farads here
     generator = Eccii()
     caps = [line for line in lines_of(generator) if " cap_cmim " in line]
     assert len(caps) == 2
     for line in caps:
         w = float(re.search(r"\bw=([0-9.e+-]+)u", line).group(1))
         l = float(re.search(r"\bl=([0-9.e+-]+)u", line).group(1))
-        assert w * l * CMIM_DENSITY == pytest.approx(generator.miller, rel=1e-3)
+        assert cmim_farad(w, l) == pytest.approx(generator.miller, rel=1e-4)
+        # The edge term is about half a percent at 0.65 pF: area alone would miss it
+        assert w * l * CMIM_DENSITY < 0.997 * generator.miller
 
 
 def test_polarity_only_swaps_the_output_collectors():

@@ -6,7 +6,7 @@ import dataclasses
 import math
 
 from ..generator import Generator
-from ..primitives.cap_array import AREA_FARAD
+from ..primitives.cap_array import AREA_FARAD, PERIMETER_FARAD, cmim_farad
 from ..units import Count, Farad, Micron, Ratio, count, length, quantity
 from ..writers.spice import Device, Subckt
 
@@ -222,8 +222,9 @@ class Eccii(Generator):
         self._amp_high(parts, "OP", "NP", "VRP", "OPG")
 
         # Compensate with Miller capacitors and MOS nulling resistors
-        # MIM area in um2 is the capacitance over the density per um2
-        side = micron(math.sqrt(self.miller / CMIM_DENSITY))
+        # The square MIM side solves area and perimeter terms: A s^2 + 4 P s = C
+        area, edge = CMIM_DENSITY, 4 * PERIMETER_FARAD
+        side = micron((math.sqrt(edge**2 + 4 * area * self.miller) - edge) / (2 * area))
         parts.add(Device("XCCN", ("X", "MCN"), "cap_cmim", (("w", side), ("l", side))))
         parts.nmos("MRZN", "MCN", "VDD", "GN", self.nulling_width, self.nulling_length)
         parts.add(Device("XCCP", ("X", "MCP"), "cap_cmim", (("w", side), ("l", side))))
