@@ -320,6 +320,16 @@ class Eccii(Generator):
         parts.pmos("MDP4", "P4", "EN", "VDD", 1.0, 0.5)
         parts.nmos("MDFZ", "FZ", "ENB", "VSS", 0.5, 0.5)
 
+        # Tie every bias line to the rail that turns its devices off. Left to leakage, these lines decay
+        # over seconds from where the last current left them, and at tt ngspice's OP of eccii_minus ended in
+        # such a state (1.6 uA of supply, 0.17 uA into Y's gates) after gmin and source stepping failed.
+        # IF and IA1 arrive from the bias block and stay untied: a switch there would hold the pin that
+        # turns it off. IF sets ENB through MEN, and IA1 is the diode of the gain cell's sink.
+        for line in ("PB", "PB2", "RPA", "VBPM", "LR", "LE", "SP"):
+            parts.pmos(f"MD{line}", line, "EN", "VDD", 1.0, 0.5)
+        for line in ("NB2", "RNA", "VGC", "VBNM", "A1", "KE", "ED", "SN"):
+            parts.nmos(f"MD{line}", line, "ENB", "VSS", 0.5, 0.5)
+
     def _amp_high(self, parts: Parts, tag: str, sense: str, reference: str, out: str) -> None:
         """Drive a PMOS cascode gate so that sense, near VDD, equals reference."""
         unit_n = (self.bias_n_width, self.amp_bias_length)
