@@ -83,7 +83,9 @@ class Eccii(Generator):
     reference_n_width: Micron = length(1.0, 0.3, 10.0, WIDTH_GRID)
     reference_n_length: Micron = length(2.0, 0.5, 10.0, WIDTH_GRID)
     reference_follower_n_width: Micron = length(20.0, 1.0, 80.0, WIDTH_GRID)
-    reference_p_width: Micron = length(2.0, 0.3, 10.0, WIDTH_GRID)
+    # A 4 um PMOS reference diode puts VRP 0.25 V under VDD at slow_hot: at 2 um (0.35 V) the PMOS drain
+    # regulators ran out of room with X 1.24 V above VCM, short of the 1.25 V required at 125 C
+    reference_p_width: Micron = length(4.0, 0.3, 10.0, WIDTH_GRID)
     reference_p_length: Micron = length(2.0, 0.5, 10.0, WIDTH_GRID)
     reference_follower_p_width: Micron = length(40.0, 1.0, 160.0, WIDTH_GRID)
     reference_follower_length: Micron = length(1.0, 0.5, 10.0, WIDTH_GRID)
