@@ -6,13 +6,17 @@ architecture), each shown by a concrete failing case, and the fixes made to the 
 for them. The first table gives, for each fault, the failing case, its severity, the
 fix now in the plan and the test or run that covers it.
 
-Most of those tests belong to parts that are not built yet. The project now contains
-the library core, the guard_ring generator (signed-off cells sub_ring and
-nwell_ring), the hbt_quad generator with 12 units per device (signed-off cell
-hbt_quad, DRC and LVS clean through ``signoff run``) and the guard-ring layout check
-``python3 -m sanlyx.checks.guard_ring``. There is no ECCII, bias block, biquad,
-testbench or Monte Carlo run yet. A row marked open tells you which bench, cell or
-study must exist before the fix can be shown to hold.
+Many of those tests belong to parts that are not built yet. The project now contains
+the library core, the primitives (guard rings, hbt_quad, the hv MOS arrays, the
+rppd and cap_cmim arrays, each DRC and LVS clean through ``signoff run``), the
+project's own layout checks, and the ECCII as a schematic: eccii and eccii_minus
+(``sanlyx.blocks.eccii``) on the 96-unit gain_quad, with benches k, eccii_ac,
+eccii_range, eccii_hd2, eccii_op, eccii_off and cascode_loops judged by ``signoff run``
+at all five corners and, for k and HD2, over 30 fixed-seed Monte Carlo samples at tt.
+The ECCII's figures below come from ``signoff run signoff/sanlyx.toml`` on
+2026-12-24 with the schematic of commit 387b982 (doc/eccii.rst holds the table). The ECCII has no
+layout yet, and there is no bias block, biquad or biquad bench. A row marked open
+tells you which bench, cell or study must exist before the fix can be shown to hold.
 
 Findings fixed in the plan
 --------------------------
@@ -46,9 +50,11 @@ Findings fixed in the plan
      - Serious
      - Each quad device is built from 12 separate instances (worst of 30 samples
        0.994). The k budget is 0.5 % systematic and 0.67 % sigma.
-     - Partly covered. The 12-unit hbt_quad exists and is signed off. Bench k at
-       every corner and the 30-sample Monte Carlo on the schematic are open until
-       the ECCII and its bench k exist.
+     - Partly covered. On the schematic with 96 units per quad device, bench k
+       gives k over nominal from 0.9933 to 1.0061 over five corners, I_B / I_A = 0.5,
+       1 and 2 and ydc = -0.8, 0 and 0.8 V, and the worst of 30 samples at tt is
+       0.9734 (limits 0.97 and 1.03). The rows on the extracted ECCII are open until
+       its layout exists.
    * - R3
      - Bench k held X at VCM. In the biquad the output devices' drains follow X
        while the copies sit at the diode nodes. With lambda of 0.07 /V (hv nmos,
@@ -58,8 +64,11 @@ Findings fixed in the plan
      - Bench k loads X with 25 kΩ to VCM, senses i_x in that branch and sets Y to
        VCM + ydc for ydc = −0.8, 0 and +0.8 V, as the locked row k_error now states.
        The copies are cascoded or drain-matched.
-     - Open until bench k exists (rows k_error and k_error_mc, and the project row
-       on k change over the X range).
+     - Covered on the schematic: bench k loads X with 25 kΩ, and the project rows
+       k_x_shift and k_minus_x_shift hold the change of k between ydc = 0 and
+       ±0.8 V within 1 %; the run reads at most 0.26 %. The copies are
+       cascoded, with their drains held at the output devices' drain references.
+       Open on the extracted netlist.
    * - R4
      - The RC product spans 0.802 to 1.235 of typical, a ratio of 1.539 against the
        1.667 that the f0 window allows. With a drawn C of 42 pF, f0 reaches 189 kHz
@@ -71,8 +80,10 @@ Findings fixed in the plan
        integrating capacitance of 44.0 pF (the 42 pF array, node capacitance and at
        most 2.5 pF of named padding). k at k = 1 is held within ±0.5 % systematic,
        and lead resistors cancel the excess phase.
-     - Open until lp_ac on the biquad (row lp_f0 at every corner) and bench k (the
-       project row on k at k = 1) exist.
+     - Partly covered. The project row on k at k = 1 reads 0.9956 to 1.0048 on the
+       schematic over all corners and ydc (limits 0.995 and 1.005), after a 0.42 %
+       trim of the copies' width. lp_ac on the biquad (row lp_f0 at every corner)
+       is open.
    * - R5
      - With the ideal netlist at C = 42 pF, a transistor netlist centred at
        144.6 kHz reads 4.6 % low, outside the 3 % agreement bound on f0.
@@ -89,8 +100,11 @@ Findings fixed in the plan
      - The ECCII's delay tau is measured, and each integrating capacitor returns to
        VCM through a lead resistor of 2 tau / C1 or tau / C2. The agreement bound on
        Q is 5 % in every mode.
-     - Open until the ECCII's delay measurement and the agreement study over modes
-       1 to 7 exist.
+     - Partly open. Bench eccii_ac measures tau at every corner, −24.7 to
+       −28.8 ns on the schematic, a phase lead rather than the lag the lead resistors assume. The
+       copies feed the Miller current of the output devices to the gain cell along
+       with the load current, which is the likely cause; it is listed in
+       signoff/pending. The agreement study over modes 1 to 7 is open.
    * - R7
      - The bias pins alone took 125 µA per ECCII (I_A 50 µA, I_B 50 µA, IF 25 µA).
        Turning a sourced I_B into the tail's sink cost another 50 µA, and splitting
@@ -102,8 +116,11 @@ Findings fixed in the plan
        into the diodes. Code 0 turns off the ECCII's whole slice, and r_x is required
        only up to 500 kHz. The per-branch budget at k = 0, 1 and 2 gives 2.12 mA
        typical in the worst modes, with a target of 3.0 mA at the worst corner.
-     - Open until the supply bench (row supply_current in modes 1 to 5) and the
-       crossing study at 3.6 V exist.
+     - Partly covered. Bench eccii_op reads the ECCII+'s VDD pin at tt as 162,
+       287 and 412 µA at k = 0, 1 and 2, IA1, IA2, IF and IB's sink legs left out, against 255 µA
+       at k = 1 and 430 µA at k = 2 in the per-branch budget; code 0 draws at
+       most 0.020 µA (bench eccii_off). The supply bench on the biquad and the
+       crossing study at 3.6 V are open.
    * - R8
      - About 105 ECCII runs, 130 extracted-biquad runs and six fault copies, run two
        at a time on a share of the cores, were estimated at 53 to 66 minutes on two
@@ -142,7 +159,11 @@ Findings fixed in the plan
      - Minor
      - The output mirrors use a low-voltage form in which the regulation amplifier
        holds the mirror device near V_DSsat + 0.1 V.
-     - Open until the ECCII and its Z resistance sweep over VCM ± 0.95 V exist.
+     - Not met. The output mirrors use the low-voltage form, and bench eccii_ac
+       reads r_z over Z's range: 0.071 MΩ at tt with Z at VCM + 1.25 V and
+       0.19 MΩ at fast_hot with Z at VCM − 1.25 V, against 2.5 MΩ. The PMOS 1:2
+       mirror's cascoded input sits about 0.4 V under VDD and leaves its output cascode no room at VCM + 1.25 V.
+       Listed in signoff/pending with what was tried.
    * - R12
      - With 12-instance quads, the gain cell alone gives a Z offset sigma of
        1.4 µA, so a bound of 1 µA cannot hold under mismatch.
@@ -150,8 +171,13 @@ Findings fixed in the plan
      - The offset bound, now 0.25 µA, applies without mismatch, and its sigma is a
        datasheet figure. The 3 sigma DC offset of the integrating nodes is counted
        in the node swing.
-     - Open until the ECCII's offset operating point and the Monte Carlo report
-       exist.
+     - Not met without mismatch. Bench eccii_op reads the Z offset at i_x = 0 as
+       up to 1.81 µA (slow_hot, I_B / I_A = 2) and 0.72 µA at tt, against
+       0.25 µA. It grows about as I_B squared, because output device D takes its
+       base current from diode B while C's comes from the feed loop of diode A. A
+       current of about I_B / (2 beta) sourced into IA2 nulled it in a scratch run.
+       The gain-cell study gives 1.51 µA sigma over 300 samples at 96 units. Both
+       are listed in signoff/pending.
 
 The same review checked the following and found them sound. The node equations,
 the ECCII polarities and the mode codes agree with equation (6) of High-Order
@@ -194,9 +220,10 @@ built.
        to meet it. Add a fixed-seed Monte Carlo row on lp_thd.
      - The premise holds for hbt_quad. The 300-sample quad study gives 2.7 to
        3.0 % sigma per device and 5.9 % sigma of Δ, so HD2 at x = 0.5 is 0.73 %
-       sigma for one cell and 1.27 % for three. The fix is open until the ECCII
-       and the lp_thd bench on the biquad exist, and the THD Monte Carlo row is
-       listed as pending.
+       sigma for one cell and 1.27 % for three. With 96 units the gain-cell study
+       (doc/gain_cell.rst) gives 0.167 % HD2 sigma at 25 µA peak, of which 0.139 %
+       is the quad's. The lp_thd bench on the biquad and its Monte Carlo row are
+       open.
    * - S2
      - Node 1 in mode 4 peaks at 25 µA × 25 kΩ × 1.512 = 0.945 V only at typical R.
        At res wcs and 125 °C, R is 1.118 times larger, which gives 1.06 V. The
@@ -211,9 +238,10 @@ built.
        drawn.
      - The two inputs of the case hold for the built parts. The rppd_array8
        datasheet gives 28.00 kΩ at res wcs and 125 °C, 1.120 times typical, and
-       the quad study gives 1.47 µA sigma of Z offset at I_B = 50 µA. The range
-       is open until the ECCII's terminal-range sweeps and the envelope bench
-       exist.
+       the quad study gives 1.47 µA sigma of Z offset at I_B = 50 µA. Bench
+       eccii_range now holds the ECCII's range against 1.2 V at −40 °C and 27 °C
+       and 1.25 V at 125 °C, with a margin from 0.016 to 0.129 V on the
+       schematic. The envelope bench on the biquad is open.
    * - S3
      - The self-biased reference has a stable state at zero current. The plan
        requires it to start at every corner within 50 µs for supply ramps of 1 µs
@@ -258,9 +286,10 @@ offset, supply and THD were found sound.
      - Partly covered. The terminal-range post script
        (``python3 -m sanlyx.analysis.terminal_range``) holds 1.20 V at −40 °C and
        27 °C and 1.25 V at 125 °C and refuses any other temperature, and its tests
-       check each value and the margin on hand-made sweeps. Bench eccii_range at
-       slow_cold (not yet in the sign-off configuration) and the crossing
-       slow_cold_rc_high (the crossing study is not written) are open.
+       check each value and the margin on hand-made sweeps. Bench eccii_range runs
+       at every corner, slow_cold among them, on the schematic (0.129 V of
+       margin there). The crossing slow_cold_rc_high is open, because the crossing
+       study is not written.
    * - R14
      - At 125 °C and res wcs (28.00 kΩ), node 1 in mode 4 reaches 1.144 V with its
        offset, 6 mV inside the VCM ± 1.15 V then required. The residual excess
@@ -274,11 +303,11 @@ offset, supply and THD were found sound.
        envelope bench holds range_margin_v, the required range less each node's
        excursion plus its 3-sigma offset, at least 0 in every mode.
      - Partly covered. The terminal-range post script holds 1.25 V at 125 °C, and
-       its tests include a hand case that misses it by 30 mV. Bench eccii_ac (not
-       yet in the sign-off configuration) sets Z at VCM ± 1.25 V for r_z. Bench
-       eccii_range at the hot corners (not yet in the sign-off configuration) and
-       the envelope bench's range_margin_v in every mode are open until they and
-       the biquad exist.
+       its tests include a hand case that misses it by 30 mV. Bench eccii_range at
+       the hot corners gives 0.019 V (slow_hot) and 0.016 V (fast_hot) of margin
+       on the schematic, after the PMOS drain reference was moved 0.1 V closer to
+       VDD (it missed by 11 mV before). Bench eccii_ac sets Z at VCM ± 1.25 V for
+       r_z. The envelope bench's range_margin_v is open until the biquad exists.
    * - R15
      - The biquad now holds 3872 npn13G2 instances against 648. A 333 µs transient
        of the eight quads alone took 139 s, so the THD row at five corners and the
@@ -289,9 +318,10 @@ offset, supply and THD were found sound.
        of settling, and the biquad's first issue times one extracted lp_thd run
        before it sets the CI plan. No corner, row or sample is cut.
      - Open until the biquad and its lp_thd bench exist and the two-core CI time
-       is measured. The FFT script (``sanlyx.analysis.fft``) that the short record
-       needs measures a single coherent period and refuses an incoherent record,
-       as its tests show.
+       is measured. The gain-cell study timed one ECCII transient on one thread at
+       7, 13 and 21 s for 24, 48 and 96 units per device (doc/gain_cell.rst). The
+       FFT script (``sanlyx.analysis.fft``) that the short record needs measures a
+       single coherent period and refuses an incoherent record, as its tests show.
    * - R16
      - Halving x doubles the gain cell's noise referred to its signal. The LP
        output noise from 1 kHz to 1 MHz rises from about 11 to 21 nA rms, and the
@@ -309,11 +339,14 @@ offset, supply and THD were found sound.
      - Minor
      - The gain-cell study decides the unit count on 300 samples. The CI row on
        the 30 fixed seeds stays at 0.15 %.
-     - Open until the gain-cell study has run and bench eccii_hd2 (not yet in the
-       sign-off configuration) has its rows. Until then gain_quad keeps the plan's
-       96 units per device, which the ECCII netlist tests check by the quad's
-       name. The FFT script that the HD2 bench uses is covered by its tests,
-       including a square-law record compared with a hand calculation.
+     - Not met. The gain-cell study ran 300 samples at 24, 48 and 96 units per
+       device (doc/gain_cell.rst, generators of commit 3d90a6a): 96 units give
+       0.167 % HD2 sigma and 1.51 µA Z offset sigma, and both miss. The part that
+       the quad's count does not reduce (legs, copies, mirrors) is 0.096 % and
+       1.17 µA, so HD2 would need about 141 units and the offset can't be met by
+       units alone. gain_quad keeps 96 until that part is reduced. Bench
+       eccii_hd2's row over 30 seeds reads 0.155 % for eccii and 0.158 % for
+       eccii_minus. The FFT script is covered by its tests, including a square-law record compared with a hand calculation.
 
 When you change the architecture later, the change gets the same review, and its
 findings are added here in the same form.

@@ -444,9 +444,10 @@ def description() -> list[str]:
         "current is mirrored 1:2 into Z and the other through a 1:1 PMOS and a 1:2 NMOS mirror out of Z, "
         "so that i_z = 2 I1 - 2 I2.",
         "",
-        "When IF is off, the follower's output gates are pulled to the rails. The bias block switches IA1, "
-        "IA2, IB and IF off together for code 0, so that the slice draws no current. Keep abs(i_x) below "
-        "2 I_A, the range of the gain cell.",
+        "When IF is off, switches tie the follower's output gates, the Z mirrors' gates, every bias line and "
+        "both input-pair tails to the rails that turn them off, because these nodes would otherwise be held "
+        "only by leakage. The bias block switches IA1, IA2, IB and IF off together for code 0, so that the "
+        "slice draws no current. Keep abs(i_x) below 2 I_A, the range of the gain cell.",
         "",
     ]
 
