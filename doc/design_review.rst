@@ -130,8 +130,14 @@ Findings fixed in the plan
        at the ECCII and biquad steps. Envelope transients are short and start near
        steady state. Each fault rebuilds only the cell it touches, and the
        agreement study reuses the extraction from signoff.
-     - Open until the ECCII and biquad steps exist and their two-core CI time is
-       measured.
+     - Not met so far. A clean-clone ``.ci/run`` pinned to two cores (taskset)
+       took 56 minutes on 2026-12-24 at commit 030241c, of which signoff's
+       spec check took 54, with the ECCII on the schematic and no biquad yet.
+       That is past the 50 minute target before any biquad bench, so the ECCII's
+       Monte Carlo and corner runs must be cut in cost, not in count, before the
+       biquad's benches are added. By the times of the runs' files, bench k took
+       37 of about 97 simulation minutes, eccii_range 24, eccii_hd2 14 and
+       eccii_off 11. The same run took 17 minutes on eight cores.
    * - R9
      - With C1 open, the LP response has one pole near 152 kHz and one near 16 MHz.
        An f0 taken from the magnitude (−3 dB near 153 kHz) lands inside the window,
