@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from sanlyx import kit, ngspice
-from sanlyx.primitives.cap_array import CapArray, cells
+from sanlyx.primitives.cap_array import AREA_FARAD, CapArray, cells, cmim_farad, cmim_square_side
 from sanlyx.units import GRID
 from sanlyx.writers import spice
 
@@ -196,3 +196,20 @@ def test_c1_in_ngspice(root):
     measured = float(found.group(1))
     print(f"C1 in ngspice {measured * 1e12:.4f} pF, hand calculation {hand_farad() * 1e12:.4f} pF")
     assert abs(measured / hand_farad() - 1) < 0.01
+
+
+# Square capacitor side from a capacitance
+
+@pytest.mark.parametrize("farad", [10e-15, 0.65e-12, 42e-12])
+def test_square_side_inverts_the_capacitance(farad):
+    side = cmim_square_side(farad)
+    assert cmim_farad(side, side) == pytest.approx(farad, rel=1e-12)
+
+    # The edge makes the side shorter than area alone would
+    assert side < math.sqrt(farad / AREA_FARAD)
+
+
+@pytest.mark.parametrize("farad", [0.0, -1e-12, float("nan"), float("inf")])
+def test_square_side_refuses_a_capacitance_that_is_not_positive(farad):
+    with pytest.raises(ValueError, match="not a positive number"):
+        cmim_square_side(farad)

@@ -3,10 +3,9 @@
 from __future__ import annotations
 
 import dataclasses
-import math
 
 from ..generator import Generator
-from ..primitives.cap_array import AREA_FARAD, PERIMETER_FARAD, cmim_farad
+from ..primitives.cap_array import AREA_FARAD, cmim_square_side
 from ..units import Count, Farad, Micron, Ratio, count, length, quantity
 from ..writers.spice import Device, Subckt
 
@@ -224,9 +223,7 @@ class Eccii(Generator):
         self._amp_high(parts, "OP", "NP", "VRP", "OPG")
 
         # Compensate with Miller capacitors and MOS nulling resistors
-        # The square MIM side solves area and perimeter terms: A s^2 + 4 P s = C
-        area, edge = CMIM_DENSITY, 4 * PERIMETER_FARAD
-        side = micron((math.sqrt(edge**2 + 4 * area * self.miller) - edge) / (2 * area))
+        side = micron(cmim_square_side(self.miller))
         parts.add(Device("XCCN", ("X", "MCN"), "cap_cmim", (("w", side), ("l", side))))
         parts.nmos("MRZN", "MCN", "VDD", "GN", self.nulling_width, self.nulling_length)
         parts.add(Device("XCCP", ("X", "MCP"), "cap_cmim", (("w", side), ("l", side))))

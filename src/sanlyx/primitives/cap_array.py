@@ -62,6 +62,14 @@ def cmim_farad(width: float, length: float) -> float:
     return AREA_FARAD * width * length + PERIMETER_FARAD * 2 * (width + length)
 
 
+def cmim_square_side(farad: float) -> float:
+    """Side in um of the square cap_cmim whose capacitance is farad, the inverse of cmim_farad."""
+    if not math.isfinite(farad) or farad <= 0:
+        raise ValueError(f"capacitance {farad!r} F is not a positive number")
+    edge = 4 * PERIMETER_FARAD
+    return (math.sqrt(edge**2 + 4 * AREA_FARAD * farad) - edge) / (2 * AREA_FARAD)
+
+
 def via_array(cell: db.Cell, layer_name: str, left: float, bottom: float, right: float, top: float,
               size: float, space: float) -> int:
     """Fill a box with square vias at the given pitch, centred; returns how many were placed."""
