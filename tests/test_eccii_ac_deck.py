@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from sanlyx import ngspice
+from test_decks import figures
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -15,10 +16,6 @@ FAKE = ROOT / "tests" / "cases" / "fake_eccii_ac.spice"
 LOAD_R = 25e3
 LOAD_C = 2e-12
 TAU_HZ = 150e3
-
-
-def figures(output: str) -> dict[str, float]:
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE)}
 
 
 def ac_deck(tmp_path: Path, deck: str = "eccii_ac", include: Path = FAKE, **cell: float) -> str:
@@ -86,6 +83,17 @@ def test_r_x_is_taken_at_the_top_of_the_sweep(tmp_path):
     result = figures(ac_deck(tmp_path, fa=10e6, ro=1e3))
     print(f"r_x_ohm: hand {hand:.5g}, deck {result['r_x_ohm']:.6g}")
     assert result["r_x_ohm"] == pytest.approx(hand, rel=1e-3)
+
+
+def test_r_x_peak_inside_the_sweep_is_found(tmp_path):
+    # A capacitor on X turns the rising source into a tank that peaks at 100 kHz, a sweep point
+    ro, fa, cx = 1e3, 52e3, 0.83e-9
+    w = 2 * math.pi * 100e3
+    source = ro / (1 + fa / (1j * w / (2 * math.pi)))
+    hand = abs(1 / (1 / source + 1j * w * cx + 1 / LOAD_R + 1j * w * LOAD_C))
+    result = figures(ac_deck(tmp_path, fa=fa, ro=ro, cx=cx))
+    print(f"r_x_ohm: hand {hand:.5g}, deck {result['r_x_ohm']:.6g}")
+    assert result["r_x_ohm"] == pytest.approx(hand, rel=2e-3)
 
 
 def test_r_z_at_each_z_voltage(tmp_path):

@@ -1,7 +1,7 @@
 * Small-signal stand-in for the ECCII cells
 * The follower integrates Y - X at the X pin and drives X through ro, so its loop gain is the integrator times
 * the divider of ro and the load. Currents are into the terminals, and i_z = k i_x (1 + s lead) / (1 + s lag).
-.subckt eccii Y X Z IA1 IA2 IB IF VDD VSS fa=10meg ro=25k k=1 lag=0 lead=0 rz=2meg cz=0
+.subckt eccii Y X Z IA1 IA2 IB IF VDD VSS fa=10meg ro=25k k=1 lag=0 lead=0 rz=2meg cz=0 cx=1e-18
 * integrator with unity gain at fa
 eint int VSS Y X 1e6
 rint int intc 1k
@@ -9,6 +9,7 @@ cint intc VSS {1e6 / (6.283185307179586 * fa * 1k)}
 eout xo VSS intc VSS 1
 rout xo xi {ro}
 vsx X xi 0
+cx X VSS {cx}
 
 * lag as a current divider
 flag VSS lagn vsx {k}
@@ -37,6 +38,6 @@ rf IF VSS 10k
 .ends
 
 * The ECCII- stand-in is the same cell with the Z current turned over
-.subckt eccii_minus Y X Z IA1 IA2 IB IF VDD VSS fa=10meg ro=25k k=1 lag=0 lead=0 rz=2meg cz=0
-xplus Y X Z IA1 IA2 IB IF VDD VSS eccii fa={fa} ro={ro} k={-k} lag={lag} lead={lead} rz={rz} cz={cz}
+.subckt eccii_minus Y X Z IA1 IA2 IB IF VDD VSS fa=10meg ro=25k k=1 lag=0 lead=0 rz=2meg cz=0 cx=1e-18
+xplus Y X Z IA1 IA2 IB IF VDD VSS eccii fa={fa} ro={ro} k={-k} lag={lag} lead={lead} rz={rz} cz={cz} cx={cx}
 .ends
