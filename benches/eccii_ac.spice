@@ -2,7 +2,10 @@ ECCII+ small-signal figures: follower loop, delay, r_x and r_z
 * The follower is in unity feedback from Y to X, so its loop gain is A = H / (1 - H) with H = v(x) / v(y);
 * UGB is where |A| falls through 1 and the phase margin is 180 degrees plus the phase of A there.
 * i_x is the whole X terminal current, sensed ahead of the 25 kOhm and the 2 pF.
-* tau is minus the phase of i_z / i_x at 150 kHz over 2 pi f (polarity taken out).
+* tau is minus the phase of i_z / i_x at 150 kHz over 2 pi f (polarity taken out). The copies pass on the
+* current of every capacitance at X that hangs behind the output devices (the Miller capacitors among them),
+* so i_z / i_x goes as (1 + s C_x R) exp(-s tau0) with X into R, and tau falls with R. tau is read again with
+* X into 12.5 kOhm, at one frequency point each, and the two give c_x_pf and tau0_ns, tau at R = 0.
 * r_x is the largest |v(x) / i_x| from 1 kHz to 500 kHz; r_z the least |v(z) / i_z| at 150 kHz with Z at
 * VCM and at VCM +/- 1.25 V, the widest required terminal range.
 .param ia = 25u
@@ -47,6 +50,20 @@ let ugb = ugb_hz / 1e6
 echo "ugb_mhz = $&ugb"
 echo "pm_r_deg = $&pm"
 echo "tau_ns = $&tau"
+
+* tau at one point with X into 25 kOhm and into 12.5 kOhm; C_x in pF is the difference in ns over 12.5 kOhm
+ac lin 1 150k 150k
+let tau_full = -cph(-i(vsz) / (-i(vsx)) * s) / (2 * pi * 150e3) * 1e9
+* the next analysis opens a new plot, so the value is carried over in a variable
+set tau_full = $&tau_full
+alter rx 12.5k
+ac lin 1 150k 150k
+let tau_half = -cph(-i(vsz) / (-i(vsx)) * s) / (2 * pi * 150e3) * 1e9
+alter rx 25k
+let c_x = (tau_half - $tau_full) / 12.5
+let tau0 = 2 * tau_half - $tau_full
+echo "c_x_pf = $&c_x"
+echo "tau0_ns = $&tau0"
 
 * Follower with X open and 2 pF
 alter rx 1e12

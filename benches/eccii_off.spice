@@ -1,12 +1,14 @@
 ECCII+ at code 0: supply current and the leakage of Y and Z
 * IA1, IA2, IB and IF are all 0 A, so their pins are left open as the bias block's switched-off legs
 * leave them. X returns to VCM through 25 kOhm, and vsdd senses the cell's VDD pin.
-* rshunt puts 1 TOhm from every node to ground, because many nodes at code 0 are held only by
+* rshunt puts 100 GOhm from every node to ground, because many nodes at code 0 are held only by
 * femtoampere leakage even with the cell's bias lines tied to their rails. At 10 TOhm the OP at tt,
 * slow_hot and fast_cold fell back to ngspice's transient OP, which ended on a state that is not a DC
-* solution (0.16 to 0.29 uA into Y's gates, 1.65 uA of supply); at 1 TOhm each OP converged in a
-* scratch run at those corners. The shunts' own current shows in idd_off_ua (1.5 nA at tt) and in
-* iy_off_na (6 and 24 pA), so each figure is an upper bound.
+* solution (0.16 to 0.29 uA into Y's gates, 1.65 uA of supply). 1 TOhm served until the Z mirrors'
+* servos and the base-current replica were added; with every net of the replica tied, ngspice still
+* gave no figure for eccii_minus at tt within 400 s at 1 TOhm, while at 100 GOhm every OP of both
+* polarities converged at all five corners (scratch runs, 2026-12-25). The shunts' own current shows in
+* idd_off_ua (about 16 nA) and in iy_off_na (58 and 238 pA), so each figure is an upper bound.
 * Each figure is a separate OP, because a DC sweep from one point to the next fell back to gmin and
 * source stepping at most points at fast_hot and did not finish in 10 minutes.
 * Currents are taken into the terminals, so i_y = i(vsy) and i_z = i(vsz).
@@ -23,7 +25,7 @@ rx x vcm 25k
 vsz zs z 0
 vz zs 0 {vcm}
 
-.option noopiter rshunt=1e12
+.option noopiter rshunt=1e11
 .control
 let vc = @vcm[dc]
 

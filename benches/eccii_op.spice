@@ -2,7 +2,8 @@ ECCII+ operating point: npn13G2 collector-emitter voltage, supply current and of
 * Y at VCM, X into 25 kOhm to VCM through a 0 V sense of i_x, Z held at VCM by a 0 V sense of i_z.
 * vsdd senses the cell's own VDD pin, so idd_ua leaves out IA1, IA2 and IF, which the bench sources
 * from vdd; IB is drawn through the cell and counts.
-* vce_max_v covers the four devices of the gain quad and the cascode replica XQGC. The quad's 100
+* vce_max_v covers the four devices of the gain quad, the cascode replica XQGC and the base-current
+* replica's six units XQCR0 to XQCR5, which share their nets. The quad's 100
 * dummies have every terminal on VSS and are left out. A net that is missing stops the run with an error.
 * The Z offset is read with X open (rx raised to 1 TOhm), because the Y-X offset drives i_x = offset /
 * 25 kOhm through the 25 kOhm (3.0 nA at tt, kratio 1), which Z copies k times. A two-point DC sweep of
@@ -34,12 +35,13 @@ vzs zs 0 {vcm}
 dc rx 25k 1e12 999999975k
 
 * Collector-emitter voltage of each npn13G2
-let vce = vector(5)
+let vce = vector(6)
 let vce[0] = v(xdut.qa)[0] - v(xdut.ed)[0]
 let vce[1] = v(ia2)[0] - v(xdut.ed)[0]
 let vce[2] = v(xdut.c3)[0] - v(ib)[0]
 let vce[3] = v(xdut.c4)[0] - v(ib)[0]
 let vce[4] = v(xdut.kg)[0] - v(xdut.ke)[0]
+let vce[5] = v(xdut.ccc)[0] - v(xdut.cce)[0]
 let vce_max = vecmax(vce)
 echo "vce_max_v = $&vce_max"
 print vce

@@ -100,11 +100,18 @@ Findings fixed in the plan
      - The ECCII's delay tau is measured, and each integrating capacitor returns to
        VCM through a lead resistor of 2 tau / C1 or tau / C2. The agreement bound on
        Q is 5 % in every mode.
-     - Partly open. Bench eccii_ac measures tau at every corner, −24.7 to
-       −28.8 ns on the schematic, a phase lead rather than the lag the lead resistors assume. The
-       copies feed the Miller current of the output devices to the gain cell along
-       with the load current, which is the likely cause; it is listed in
-       signoff/pending. The agreement study over modes 1 to 7 is open.
+     - Partly open. Bench eccii_ac measures tau at every corner: −12.3 to
+       −14.9 ns with X into 25 kΩ on the schematic (signoff run, 2026-12-25), a
+       phase lead. The copies pass on the current of every capacitance at X behind
+       the output devices, the Miller capacitors among it, so i_z / i_x goes as
+       (1 + s C_x R) exp(−s tau0) with X into R. Scratch runs with X into 6.25,
+       12.5, 25 and 50 kΩ showed tau falling linearly with R, and the bench now
+       reads tau into 12.5 kΩ as well: C_x is 1.35 to 1.61 pF and tau0 is 19.0 to
+       27.9 ns (the Z mirrors' larger gates raised tau0 from about 8 ns). Every
+       ECCII of the biquad but the first drives 25 kΩ from X, so its copied C_x
+       gives about 37 ns of lead against tau0 and the follower's lag; the lead
+       resistors are to be sized from these figures in the hand analysis. The
+       agreement study over modes 1 to 7 is open.
    * - R7
      - The bias pins alone took 125 µA per ECCII (I_A 50 µA, I_B 50 µA, IF 25 µA).
        Turning a sourced I_B into the tail's sink cost another 50 µA, and splitting
@@ -165,11 +172,19 @@ Findings fixed in the plan
      - Minor
      - The output mirrors use a low-voltage form in which the regulation amplifier
        holds the mirror device near V_DSsat + 0.1 V.
-     - Not met. The output mirrors use the low-voltage form, and bench eccii_ac
-       reads r_z over Z's range: 0.071 MΩ at tt with Z at VCM + 1.25 V and
-       0.19 MΩ at fast_hot with Z at VCM − 1.25 V, against 2.5 MΩ. The PMOS 1:2
-       mirror's cascoded input sits about 0.4 V under VDD and leaves its output cascode no room at VCM + 1.25 V.
-       Listed in signoff/pending with what was tried.
+     - Met on the schematic. Bench eccii_ac reads r_z of at least 4.2 MΩ at
+       every corner with Z at VCM and VCM ± 1.25 V (signoff run, 2026-12-25),
+       against 0.071 MΩ before. Four changes made it. The regulation amplifiers
+       of the Z mirrors are servos whose output rests near the cascode gate; the
+       level-shifted amplifier had rested 1.5 V away and held the NMOS mirror's
+       drain 35 mV off. The mirror devices are at W/L 200 (PMOS) and 120 (NMOS),
+       in moderate inversion, with bias diodes that put the input drains 0.19 to
+       0.24 V from their rails. The gate areas are 800 and 480 µm², because at
+       the same W/L with a quarter of the area the worst of 30 k samples fell to
+       0.966. An NMOS with its gate at VDD between Z and the NMOS output cascode
+       takes the drop when Z is high, where that cascode's impact-ionisation
+       current into the substrate (0.6 µS at Z = 2.9 V) bypassed its
+       regulation.
    * - R12
      - With 12-instance quads, the gain cell alone gives a Z offset sigma of
        1.4 µA, so a bound of 1 µA cannot hold under mismatch.
@@ -177,13 +192,16 @@ Findings fixed in the plan
      - The offset bound, now 0.25 µA, applies without mismatch, and its sigma is a
        datasheet figure. The 3 sigma DC offset of the integrating nodes is counted
        in the node swing.
-     - Not met without mismatch. Bench eccii_op reads the Z offset at i_x = 0 as
-       up to 1.81 µA (slow_hot, I_B / I_A = 2) and 0.72 µA at tt, against
-       0.25 µA. It grows about as I_B squared, because output device D takes its
-       base current from diode B while C's comes from the feed loop of diode A. A
-       current of about I_B / (2 beta) sourced into IA2 nulled it in a scratch run.
-       The gain-cell study gives 1.51 µA sigma over 300 samples at 96 units. Both
-       are listed in signoff/pending.
+     - Met without mismatch on the schematic. Output device D takes its base
+       current from diode B while C's comes from the feed loop of diode A, which
+       gave a Z offset of I_B² / (beta I_A), up to 1.81 µA at slow_hot. A replica
+       of D with 6 units, fed a copy of D's collector current so that it runs at
+       D's current density and near D's collector-emitter voltage, now supplies
+       its base current 16 times over into IA2. Bench eccii_op reads at most
+       0.084 µA (fast_hot, I_B / I_A = 2; signoff run, 2026-12-25). The
+       gain-cell study's 1.51 µA sigma over 300 samples at 96 units is of the
+       older schematic and has not been run again; it is listed in
+       signoff/pending.
 
 The same review checked the following and found them sound. The node equations,
 the ECCII polarities and the mode codes agree with equation (6) of High-Order
@@ -246,8 +264,8 @@ built.
        datasheet gives 28.00 kΩ at res wcs and 125 °C, 1.120 times typical, and
        the quad study gives 1.47 µA sigma of Z offset at I_B = 50 µA. Bench
        eccii_range now holds the ECCII's range against 1.2 V at −40 °C and 27 °C
-       and 1.25 V at 125 °C, with a margin from 0.016 to 0.129 V on the
-       schematic. The envelope bench on the biquad is open.
+       and 1.25 V at 125 °C, with a margin from 0.017 to 0.132 V on the
+       schematic (signoff run, 2026-12-25). The envelope bench on the biquad is open.
    * - S3
      - The self-biased reference has a stable state at zero current. The plan
        requires it to start at every corner within 50 µs for supply ramps of 1 µs
@@ -310,7 +328,7 @@ offset, supply and THD were found sound.
        excursion plus its 3-sigma offset, at least 0 in every mode.
      - Partly covered. The terminal-range post script holds 1.25 V at 125 °C, and
        its tests include a hand case that misses it by 30 mV. Bench eccii_range at
-       the hot corners gives 0.019 V (slow_hot) and 0.016 V (fast_hot) of margin
+       the hot corners gives 0.020 V (slow_hot) and 0.017 V (fast_hot) of margin
        on the schematic, after the PMOS drain reference was moved 0.1 V closer to
        VDD (it missed by 11 mV before). Bench eccii_ac sets Z at VCM ± 1.25 V for
        r_z. The envelope bench's range_margin_v is open until the biquad exists.
@@ -350,9 +368,13 @@ offset, supply and THD were found sound.
        0.167 % HD2 sigma and 1.51 µA Z offset sigma, and both miss. The part that
        the quad's count does not reduce (legs, copies, mirrors) is 0.096 % and
        1.17 µA, so HD2 would need about 141 units and the offset can't be met by
-       units alone. gain_quad keeps 96 until that part is reduced. Bench
-       eccii_hd2's row over 30 seeds reads 0.155 % for eccii and 0.158 % for
-       eccii_minus. The FFT script is covered by its tests, including a square-law record compared with a hand calculation.
+       units alone. gain_quad keeps 96 until that part is reduced. Scratch runs of
+       single width errors put that part on the copies: 1 % on the NMOS or the
+       PMOS copy moves the signed HD2 by 0.051 % or −0.046 %, because the class-AB
+       output devices' sum current varies as the square of i_x and a copy ratio
+       error passes a share of it on; 1 % on a sink or a Z mirror device moves it
+       by less than 0.001 %. Bench eccii_hd2's row over 30 seeds reads 0.155 % for
+       eccii and 0.158 % for eccii_minus (signoff run, 2026-12-25). The FFT script is covered by its tests, including a square-law record compared with a hand calculation.
 
 When you change the architecture later, the change gets the same review, and its
 findings are added here in the same form.

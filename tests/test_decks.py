@@ -126,13 +126,15 @@ def test_op_deck_reads_the_offsets_and_the_supply(tmp_path):
 
 
 # (A) qa - ed, (B) ia2 - ed with ia2 at 25 uA * 10 kOhm, (C) c3 - ib and (D) c4 - ib with ib at 3.3 - 0.5 V,
-# (R) kg - ke; each case puts the greatest on another device, and two cases swap C and D
+# (R) kg - ke, (S) ccc - cce of the base-current replica; each case puts the greatest on another device, and
+# two cases swap C and D
 @pytest.mark.parametrize("nets, expected", [
     ({"qa": 2.6, "ed": 1.2}, 1.4),
     ({"qa": 0.1, "ed": -1.1}, 1.35),
     ({"c3": 4.2, "c4": 4.1}, 1.4),
     ({"c3": 4.1, "c4": 4.2}, 1.4),
     ({"kg": 2.69, "ke": 1.2}, 1.49),
+    ({"ccc": 2.68, "cce": 1.2}, 1.48),
 ])
 def test_op_deck_takes_the_greatest_collector_emitter_voltage(tmp_path, nets, expected):
     result = op_deck(tmp_path, kratio=1.0, **nets)

@@ -51,3 +51,43 @@ def test_polarity_outside_plus_or_minus_one_is_refused(polarity):
 def test_gain_quad_name_follows_the_unit_count():
     assert Eccii().quad == "gain_quad"
     assert Eccii(quad_units=24).quad == "gain_quad24"
+
+
+def devices_of(generator: Eccii) -> dict[str, list[str]]:
+    return {line.split()[0]: line.split() for line in lines_of(generator)[2:-1]}
+
+
+@pytest.mark.parametrize("units, replicas", [(96, 6), (48, 6), (24, 4)])
+def test_base_current_copy_follows_the_replica(units, replicas):
+    # The replica runs at D's density: its units take quad_units / replica_units of D's copied current, and
+    # its base current is copied back that many times into IA2
+    generator = Eccii(quad_units=units, replica_units=replicas)
+    devices = devices_of(generator)
+    ratio = units // replicas
+    assert len([name for name in devices if name.startswith("XQCR")]) == replicas
+    for name in ("XMCO1", "XMCO2"):
+        assert f"m={ratio}" in devices[name]
+    assert devices["XMCO2"][1:4] == ["IA2", "CCB", "CO1"]
+    width = float(re.search(r"w=([0-9.]+)u", " ".join(devices["XMCCP"])).group(1))
+    assert width == pytest.approx(generator.mirror_p_width / ratio, abs=0.005)
+    assert devices["XMCCP"][2] == "P4"
+
+
+@pytest.mark.parametrize("replicas", [5, 7])
+def test_replica_that_does_not_divide_the_quad_is_refused(replicas):
+    with pytest.raises(ValueError, match="replica_units"):
+        Eccii(quad_units=96, replica_units=replicas)
+
+
+@pytest.mark.parametrize("replicas", [0, 17])
+def test_replica_count_past_its_range_is_refused(replicas):
+    with pytest.raises(ValueError):
+        Eccii(replica_units=replicas)
+
+
+def test_shield_sits_between_z_and_the_nmos_cascode():
+    devices = devices_of(Eccii())
+    assert devices["XMNZOX"][1:4] == ["Z", "VDD", "ZX"]
+    assert devices["XMNZOC"][1] == "ZX"
+    assert not [name for name, nodes in devices.items() if name != "XMNZOX" and "Z" in nodes[1:4]
+                and name not in ("XMPZOC",)]

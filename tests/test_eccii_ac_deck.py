@@ -120,6 +120,33 @@ def test_tau_is_the_phase_over_frequency(tmp_path, deck, lag, lead):
     assert result["tau_ns"] == pytest.approx(hand, rel=2e-3)
 
 
+# The capacitance at X that the copies pass on, and tau at R = 0
+
+def tau_with_load_ns(r: float, cx: float, lag: float) -> float:
+    # The stand-in copies the current of its own cx with the load's; the load is r in parallel with 2 pF
+    w = 2 * math.pi * TAU_HZ
+    load = r / (1 + 1j * w * LOAD_C * r)
+    gain = (1 + 1j * w * cx * load) / (1 + 1j * w * lag)
+    return -math.atan2(gain.imag, gain.real) / w * 1e9
+
+
+@pytest.mark.parametrize("deck, cx, lag", [
+    ("eccii_ac", 1.5e-12, 8e-9),
+    ("eccii_ac", 0.4e-12, 20e-9),
+    ("eccii_ac_minus", 1.5e-12, 8e-9),
+])
+def test_copied_capacitance_and_tau0(tmp_path, deck, cx, lag):
+    full, half = tau_with_load_ns(25e3, cx, lag), tau_with_load_ns(12.5e3, cx, lag)
+    result = figures(ac_deck(tmp_path, deck, k=0.7, cx=cx, lag=lag))
+    print(f"{deck}: c_x_pf hand {(half - full) / 12.5:.5g}, deck {result['c_x_pf']:.6g}; "
+          f"tau0_ns hand {2 * half - full:.5g}, deck {result['tau0_ns']:.6g}")
+    assert result["c_x_pf"] == pytest.approx((half - full) / 12.5, rel=1e-3)
+    assert result["tau0_ns"] == pytest.approx(2 * half - full, rel=1e-3)
+    # The two-load reading is first order in w C R: within 5 % of the stand-in's own cx and lag
+    assert result["c_x_pf"] == pytest.approx(cx * 1e12, rel=0.05)
+    assert result["tau0_ns"] == pytest.approx(lag * 1e9, rel=0.05)
+
+
 # Runs that must fail
 
 def test_deck_without_the_cell_fails(tmp_path):
@@ -130,6 +157,7 @@ def test_deck_without_the_cell_fails(tmp_path):
     log = (tmp_path / "eccii_ac.log").read_text()
     assert "unknown subckt" in log
     assert "tau_ns =" not in log
+    assert "c_x_pf =" not in log
 
 
 def test_deck_with_a_missing_include_fails(tmp_path):

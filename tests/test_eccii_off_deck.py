@@ -12,7 +12,9 @@ BENCHES = ROOT / "benches"
 FAKE = ROOT / "tests" / "cases" / "fake_eccii_off.spice"
 VCM = 1.65
 
-# The deck's 1 TOhm shunts add up to a few pA a node, far below these currents
+# The deck puts 100 GOhm from every node to ground; the shunt at the sensed terminal is counted in that
+# terminal's current, and the rest stay far below these currents
+SHUNT = 1e11
 SHUNT_SLACK = 5e-3
 
 
@@ -39,8 +41,9 @@ def test_figures_match_the_stand_in(tmp_path, deck):
 
     # Supply in uA; Y at VCM - 1 and + 1 V into 1 GOhm; Z at VCM -/+ 1.25 V into 100 MOhm, in nA
     assert supply == pytest.approx([2.0], rel=SHUNT_SLACK)
-    assert y_current == pytest.approx([(VCM - 1) / 1e9 * 1e9, (VCM + 1) / 1e9 * 1e9], rel=SHUNT_SLACK)
-    assert z_current == pytest.approx([(VCM - 1.25) / 100e6 * 1e9, (VCM + 1.25) / 100e6 * 1e9], rel=SHUNT_SLACK)
+    y_levels, z_levels = (VCM - 1, VCM + 1), (VCM - 1.25, VCM + 1.25)
+    assert y_current == pytest.approx([v * (1 / 1e9 + 1 / SHUNT) * 1e9 for v in y_levels], rel=1e-4)
+    assert z_current == pytest.approx([v * (1 / 100e6 + 1 / SHUNT) * 1e9 for v in z_levels], rel=1e-4)
 
 
 def test_a_missing_cell_fails(tmp_path):

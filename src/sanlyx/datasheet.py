@@ -438,11 +438,16 @@ def description() -> list[str]:
         "separate units per device in a common-centroid pattern. Its output pair has the tail I_B, so that "
         "I1 - I2 = (I_B / I_A) i_x / 2 for abs(i_x) < 2 I_A. The output collectors are cascoded, with the "
         "cascode gate biased through an npn13G2 replica of the diodes, to hold every collector-emitter "
-        "voltage below 1.5 V.",
+        "voltage below 1.5 V. Output device D takes its base current from the diode at IA2, so a replica "
+        f"of D with {cell.replica_units} units, fed a copy of D's collector current at D's current density, "
+        f"supplies its own base current {cell.quad_units // cell.replica_units} times over into IA2 in its "
+        "place; without it the Z offset grew as I_B squared over beta.",
         "#. The output stage consists of 1:2 mirrors with regulated cascodes in the low-voltage form, "
-        "in which each regulation amplifier holds its mirror device near V_DSsat + 0.1 V. One collector "
-        "current is mirrored 1:2 into Z and the other through a 1:1 PMOS and a 1:2 NMOS mirror out of Z, "
-        "so that i_z = 2 I1 - 2 I2.",
+        "in which a servo amplifier holds each output mirror device's drain at its input device's, about "
+        "0.2 V from the rail, with the mirror devices in moderate inversion. One collector current is "
+        "mirrored 1:2 into Z and the other through a 1:1 PMOS and a 1:2 NMOS mirror out of Z, so that "
+        "i_z = 2 I1 - 2 I2. An NMOS with its gate at VDD sits between Z and the NMOS output cascode and takes "
+        "the drop when Z is high, where the cascode's impact ionisation would otherwise lower r_z.",
         "",
         "When IF is off, switches tie the follower's output gates, the Z mirrors' gates, every bias line and "
         "both input-pair tails to the rails that turn them off, because these nodes would otherwise be held "

@@ -1,6 +1,6 @@
 * Controlled-source stand-in for the ECCII, with the inner nets that the operating-point deck probes
 * X follows Y with an offset; i_z = gain * i_x + offset; the VDD pin draws 100 uA plus the IB sink
-.subckt eccii Y X Z IA1 IA2 IB IF VDD VSS gain=0.7 offset=1u vxy=1m qa=2.0 ed=1.2 c3=2.1 c4=2.1 kg=1.9 ke=1.2
+.subckt eccii Y X Z IA1 IA2 IB IF VDD VSS gain=0.7 offset=1u vxy=1m qa=2.0 ed=1.2 c3=2.1 c4=2.1 kg=1.9 ke=1.2 ccc=2.0 cce=1.2
 ex xi VSS Y VSS 1
 vxy xo xi {vxy}
 vsx X xo 0
@@ -17,4 +17,6 @@ vc3 c3 VSS {c3}
 vc4 c4 VSS {c4}
 vkg kg VSS {kg}
 vke ke VSS {ke}
+vccc ccc VSS {ccc}
+vcce cce VSS {cce}
 .ends

@@ -75,8 +75,9 @@ class Eccii(Generator):
     output_cascode_p_width: Micron = length(30.0, 1.0, 120.0, WIDTH_GRID)
     output_cascode_length: Micron = length(1.0, 0.5, 10.0, WIDTH_GRID)
     copy_units: Count = count(4, 2, 8)
-    # Widen the copies 0.42 % to centre k at I_B / I_A = 1 between slow_hot and fast_cold (0.9956 and 1.0048)
-    copy_trim: Ratio = quantity(1.0042, 0.98, 1.02)
+    # Widen the copies 0.3 % to centre k at I_B / I_A = 1 between slow_hot and fast_cold; at 1.0042 these read
+    # 0.9986 and 1.0038 (signoff sim of bench k, 2026-12-24)
+    copy_trim: Ratio = quantity(1.003, 0.98, 1.02)
 
     # Drain references of the output devices
     reference_n_width: Micron = length(1.0, 0.3, 10.0, WIDTH_GRID)
@@ -108,18 +109,43 @@ class Eccii(Generator):
     emitter_bias_width: Micron = length(1.0, 0.3, 10.0, WIDTH_GRID)
     emitter_bias_length: Micron = length(8.0, 0.5, 20.0, WIDTH_GRID)
 
-    # Output mirrors
-    mirror_p_width: Micron = length(60.0, 2.0, 200.0, WIDTH_GRID)
+    # Base-current compensation: a replica of output device D, at its current density, whose base current is
+    # copied into IA2 to stand in for the base current that D draws from diode B
+    replica_units: Count = count(6, 1, 16)
+    flip_width: Micron = length(2.0, 0.5, 10.0, WIDTH_GRID)
+    flip_length: Micron = length(4.0, 0.5, 20.0, WIDTH_GRID)
+    # Diodes in weak inversion at the replica's base current (3 to 30 nA), with their copies
+    base_diode_width: Micron = length(0.5, 0.3, 10.0, WIDTH_GRID)
+    base_diode_length: Micron = length(8.0, 0.5, 20.0, WIDTH_GRID)
+    # Two wide diodes at the replica's collector current drop about what the two base diodes drop (their width
+    # ratio is near beta), so the replica's collector-base voltage stays within -0.3 to +0.05 V over the corners
+    # and its Vce within 0.5 to 0.8 V, close to D's; with one 2/1 um diode the replica reached 1.46 V at
+    # slow_cold, and at 1.16 V its base current was 8 % short of D's (scratch runs, 2026-12-24)
+    replica_load_width: Micron = length(60.0, 0.5, 120.0, WIDTH_GRID)
+    replica_load_length: Micron = length(1.0, 0.5, 10.0, WIDTH_GRID)
+
+    # Output mirrors. W/L of 200 and 120, against 30 at 60/2 um, keeps the mirror devices in moderate
+    # inversion, so that the input device's drain, and through the servo the output's, can sit 0.2 V from the
+    # rail and leave the output cascode room with Z 0.4 V from either rail. Moderate inversion raises the
+    # current mismatch for a given threshold mismatch, so the gate area grows too: at 200/1 and 120/1 the
+    # worst of 30 k samples fell to 0.966 (signoff run, 2026-12-24), at 400/2 and 240/2 it is 0.973, as with
+    # 60/2 (signoff sim, tt). At 60/2 the inputs enter triode at I_B / I_A = 2, where the servo's own offset
+    # sets the ratio, and k's sigma there rose to 1.5 %.
+    mirror_p_width: Micron = length(400.0, 2.0, 800.0, WIDTH_GRID)
     mirror_p_length: Micron = length(2.0, 0.5, 10.0, WIDTH_GRID)
     mirror_p_cascode_width: Micron = length(60.0, 2.0, 200.0, WIDTH_GRID)
-    mirror_n_width: Micron = length(60.0, 2.0, 200.0, WIDTH_GRID)
+    mirror_n_width: Micron = length(240.0, 2.0, 800.0, WIDTH_GRID)
     mirror_n_length: Micron = length(2.0, 0.5, 10.0, WIDTH_GRID)
     mirror_n_cascode_width: Micron = length(60.0, 2.0, 200.0, WIDTH_GRID)
     mirror_cascode_length: Micron = length(0.5, 0.45, 5.0, WIDTH_GRID)
-    # Wider bias diodes lift r_z at the ends of Z's range (1.8 MOhm at worst with 7 and 1.3 um), but they put
-    # the mirrors' input devices at the edge of saturation, and k then rose to 1.07 at I_B / I_A = 2
-    mirror_bias_p_width: Micron = length(2.0, 0.3, 10.0, WIDTH_GRID)
-    mirror_bias_n_width: Micron = length(1.0, 0.3, 10.0, WIDTH_GRID)
+    # An NMOS with its gate at VDD between Z and the NMOS output cascode takes the drop above about 2.2 V, where
+    # the cascode's impact-ionisation current into the substrate bypassed its regulation (0.6 uS at Z = 2.9 V)
+    shield_width: Micron = length(10.0, 1.0, 60.0, WIDTH_GRID)
+    shield_length: Micron = length(0.5, 0.45, 5.0, WIDTH_GRID)
+    # The bias diodes set the mirror inputs' drains 0.19 to 0.24 V from their rails over the corners; wider
+    # diodes put the input devices into triode and lowered r_z again
+    mirror_bias_p_width: Micron = length(5.0, 0.3, 10.0, WIDTH_GRID)
+    mirror_bias_n_width: Micron = length(2.0, 0.3, 10.0, WIDTH_GRID)
     mirror_bias_length: Micron = length(4.0, 0.5, 20.0, WIDTH_GRID)
 
     # Regulation amplifiers
@@ -130,9 +156,17 @@ class Eccii(Generator):
     amp_shift_p_width: Micron = length(16.0, 0.5, 80.0, WIDTH_GRID)
     amp_shift_length: Micron = length(4.0, 0.5, 20.0, WIDTH_GRID)
 
+    # Servo amplifiers of the Z mirrors' output cascodes
+    servo_width: Micron = length(8.0, 1.0, 40.0, WIDTH_GRID)
+    servo_length: Micron = length(2.0, 0.5, 20.0, WIDTH_GRID)
+    servo_tail_units: Count = count(3, 1, 8)
+
     def validate(self) -> None:
         if self.polarity not in POLARITIES:
             raise ValueError(f"polarity = {self.polarity!r} is outside its range, +1 or -1")
+        if self.quad_units % self.replica_units:
+            raise ValueError(f"replica_units = {self.replica_units} does not divide quad_units = {self.quad_units}, "
+                             "so the replica's base current has no whole-number copy")
 
     @property
     def quad(self) -> str:
@@ -144,6 +178,7 @@ class Eccii(Generator):
         self._follower(parts)
         self._gain_cell(parts)
         self._output(parts)
+        self._compensation(parts)
         self._disable(parts)
         return Subckt(self.name, PORTS, tuple(parts.devices))
 
@@ -289,7 +324,7 @@ class Eccii(Generator):
         parts.pmos("MPZIC", direct, "VBPM", "QZI", wpc, lc)
         parts.pmos("MPZO", "QZO", direct, "VDD", wp, lp, 2)
         parts.pmos("MPZOC", "Z", "RGP", "QZO", wpc, lc, 2)
-        self._amp_high(parts, "RA", "QZO", "QZI", "RGP")
+        self._servo_high(parts, "RA", "QZO", "QZI", "RGP")
 
         # Sink twice the other collector current from Z through a 1:1 PMOS and a 1:2 NMOS mirror
         parts.pmos("MPNI", "QNI", flipped, "VDD", wp, lp)
@@ -299,8 +334,40 @@ class Eccii(Generator):
         parts.nmos("MNZI", "WZI", "FZ", "VSS", wn, ln)
         parts.nmos("MNZIC", "FZ", "VBNM", "WZI", wnc, lc)
         parts.nmos("MNZO", "WZO", "FZ", "VSS", wn, ln, 2)
-        parts.nmos("MNZOC", "Z", "RGN", "WZO", wnc, lc, 2)
-        self._amp_low(parts, "RB", "WZO", "WZI", "RGN")
+        parts.nmos("MNZOC", "ZX", "RGN", "WZO", wnc, lc, 2)
+        parts.nmos("MNZOX", "Z", "VDD", "ZX", self.shield_width, self.shield_length, 2)
+        self._servo_low(parts, "RB", "WZO", "WZI", "RGN")
+
+    def _compensation(self, parts: Parts) -> None:
+        """Source D's base current into IA2.
+
+        D's base hangs on diode B's node, so B carries IA2 less D's base current while A, whose output device's
+        base current comes from the feed loop, carries the rest of the sink; the loop error, I_B / (beta I_A),
+        gave a Z offset of I_B^2 / (beta I_A) (1.8 uA at slow_hot with I_B = 100 uA). A replica of replica_units
+        units runs at D's current density from a copy of D's collector current, and its base current, copied
+        quad_units / replica_units times, goes into IA2."""
+        ratio = self.quad_units // self.replica_units
+        w, l = self.base_diode_width, self.base_diode_length
+
+        # Copy D's collector current from the PMOS mirror input it feeds, drain held like that input's
+        parts.pmos("MCCP", "CCQ", "P4", "VDD", self.mirror_p_width / ratio, self.mirror_p_length)
+        parts.pmos("MCCPC", "CCF", "VBPM", "CCQ", self.mirror_p_cascode_width / ratio, self.mirror_cascode_length)
+
+        # Turn it into a sink under the replica's emitters
+        parts.nmos("MCCF", "CCF", "CCF", "VSS", self.flip_width, self.flip_length)
+        parts.nmos("MCCE", "CCE", "CCF", "VSS", self.flip_width, self.flip_length)
+
+        # The replica, its base fed through two stacked PMOS diodes and its collector through two more
+        for unit in range(self.replica_units):
+            parts.add(Device(f"XQCR{unit}", ("CCC", "CCB", "CCE", "VSS"), "npn13G2", NPN))
+        parts.pmos("MCCL1", "CCL", "CCL", "VDD", self.replica_load_width, self.replica_load_length)
+        parts.pmos("MCCL2", "CCC", "CCC", "CCL", self.replica_load_width, self.replica_load_length)
+        parts.pmos("MCB1", "CB1", "CB1", "VDD", w, l)
+        parts.pmos("MCB2", "CCB", "CCB", "CB1", w, l)
+
+        # Copy the base current into IA2, the copy's drain held at the diode's by the second stack
+        parts.pmos("MCO1", "CO1", "CB1", "VDD", w, l, ratio)
+        parts.pmos("MCO2", "IA2", "CCB", "CO1", w, l, ratio)
 
     def _disable(self, parts: Parts) -> None:
         # Pull the output gates to their rails when IF is off, so that code 0 draws no current
@@ -324,9 +391,15 @@ class Eccii(Generator):
         # such a state (1.6 uA of supply, 0.17 uA into Y's gates) after gmin and source stepping failed.
         # IF and IA1 arrive from the bias block and stay untied: a switch there would hold the pin that
         # turns it off. IF sets ENB through MEN, and IA1 is the diode of the gain cell's sink.
-        for line in ("PB", "PB2", "RPA", "VBPM", "LR", "LE", "SP"):
+        # Every net of the base-current replica goes to VDD, which leaves it without current, and its flip to
+        # VSS; with any of them left to leakage the code-0 OP failed at one corner or another, or ended on a
+        # state that is not a DC solution (214 nA into Y)
+        # The Z servos' outputs go to the rails that turn the output cascodes off: left floating, the OP of
+        # eccii with Z at VCM - 1.25 V failed at fast_cold
+        for line in ("PB", "PB2", "RPA", "VBPM", "LR", "LE", "SP", "CB1", "CCB", "CCE", "CCQ", "CO1", "CCC", "CCL",
+                     "RGP"):
             parts.pmos(f"MD{line}", line, "EN", "VDD", 1.0, 0.5)
-        for line in ("NB2", "RNA", "VGC", "VBNM", "A1", "KE", "ED", "SN"):
+        for line in ("NB2", "RNA", "VGC", "VBNM", "A1", "KE", "ED", "SN", "CCF", "RGN"):
             parts.nmos(f"MD{line}", line, "ENB", "VSS", 0.5, 0.5)
 
     def _amp_high(self, parts: Parts, tag: str, sense: str, reference: str, out: str) -> None:
@@ -366,6 +439,44 @@ class Eccii(Generator):
         parts.nmos(f"M{tag}N2", f"{tag}L", f"{tag}2", f"{tag}T", w, l)
         parts.pmos(f"M{tag}L2", f"{tag}L", f"{tag}L", "VDD", 2 * w, l)
         parts.pmos(f"M{tag}L1", out, f"{tag}L", "VDD", 2 * w, l)
+
+
+    def _servo_high(self, parts: Parts, tag: str, sense: str, reference: str, out: str) -> None:
+        """Drive a PMOS cascode gate, about 1 V under the sensed node, so that sense, near VDD, equals reference.
+
+        An NMOS pair with a PMOS mirror load rests with its output near VDD less a PMOS gate-source drop, close
+        to where the cascode gate sits, so the output's distance from that rest costs little input offset."""
+        unit_n = (self.bias_n_width, self.amp_bias_length)
+        w, l = self.servo_width, self.servo_length
+
+        # Shift both inputs down by an NMOS gate-source drop, so that the pair's drains have room above it
+        parts.nmos(f"M{tag}S1", "VDD", sense, f"{tag}1", self.amp_shift_n_width, self.amp_shift_length)
+        parts.nmos(f"M{tag}K1", f"{tag}1", "IF", "VSS", *unit_n)
+        parts.nmos(f"M{tag}S2", "VDD", reference, f"{tag}2", self.amp_shift_n_width, self.amp_shift_length)
+        parts.nmos(f"M{tag}K2", f"{tag}2", "IF", "VSS", *unit_n)
+
+        # Compare them on an NMOS pair; a rise of sense pulls the output down
+        parts.nmos(f"M{tag}T", f"{tag}T", "IF", "VSS", *unit_n, self.servo_tail_units)
+        parts.nmos(f"M{tag}N1", out, f"{tag}1", f"{tag}T", w, l)
+        parts.nmos(f"M{tag}N2", f"{tag}L", f"{tag}2", f"{tag}T", w, l)
+        parts.pmos(f"M{tag}L2", f"{tag}L", f"{tag}L", "VDD", 2 * w, l)
+        parts.pmos(f"M{tag}L1", out, f"{tag}L", "VDD", 2 * w, l)
+
+    def _servo_low(self, parts: Parts, tag: str, sense: str, reference: str, out: str) -> None:
+        """Drive an NMOS cascode gate, about 0.6 V over the sensed node, so that sense, near VSS, equals reference.
+
+        A PMOS pair takes the low inputs directly, and its NMOS mirror load rests with its output one NMOS
+        gate-source drop above VSS, close to where the cascode gate sits. The level-shifted NMOS pair of
+        _amp_low rests near VDD less a PMOS drop, 1.5 V away, and held the sensed node 35 mV off (fast_hot)."""
+        unit_p = (self.bias_p_width, self.amp_bias_length)
+        w, l = self.servo_width, self.servo_length
+
+        # Compare sense and reference on a PMOS pair; a rise of sense pulls the output down
+        parts.pmos(f"M{tag}T", f"{tag}T", "PB", "VDD", *unit_p, self.servo_tail_units)
+        parts.pmos(f"M{tag}P1", out, sense, f"{tag}T", 2 * w, l)
+        parts.pmos(f"M{tag}P2", f"{tag}L", reference, f"{tag}T", 2 * w, l)
+        parts.nmos(f"M{tag}L2", f"{tag}L", f"{tag}L", "VSS", w, l)
+        parts.nmos(f"M{tag}L1", out, f"{tag}L", "VSS", w, l)
 
 
 class Parts:
