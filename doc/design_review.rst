@@ -374,7 +374,10 @@ offset, supply and THD were found sound.
        output devices' sum current varies as the square of i_x and a copy ratio
        error passes a share of it on; 1 % on a sink or a Z mirror device moves it
        by less than 0.001 %. Bench eccii_hd2's row over 30 seeds reads 0.155 % for
-       eccii and 0.158 % for eccii_minus (signoff run, 2026-12-25). The FFT script is covered by its tests, including a square-law record compared with a hand calculation.
+       eccii and 0.158 % for eccii_minus (signoff run, 2026-12-25). Output devices
+       and copies at twice the gate area gave 0.141 %, but the follower's phase
+       margin fell to 48.2° open at fast_cold and r_x rose to 129 Ω, so that change
+       was not taken (signoff sim, 2026-12-25). The FFT script is covered by its tests, including a square-law record compared with a hand calculation.
 
 When you change the architecture later, the change gets the same review, and its
 findings are added here in the same form.
