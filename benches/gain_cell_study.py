@@ -118,10 +118,11 @@ GENERATE = """
 import sys
 from pathlib import Path
 from sanlyx import library
-from sanlyx.blocks.eccii import Eccii, quad_cell
+from sanlyx.blocks.eccii import Eccii, nearest_divisor, quad_cell
 from sanlyx.primitives.hbt_quad import HbtQuad
 units, cells = int(sys.argv[1]), Path(sys.argv[2])
-Eccii(name="eccii", quad_units=units).spice(cells)
+replica = nearest_divisor(units, Eccii.replica_units)
+Eccii(name="eccii", quad_units=units, replica_units=replica).spice(cells)
 HbtQuad(name=quad_cell(units), units=units).spice(cells)
 known = library.cells()
 for name in sys.argv[3:]:

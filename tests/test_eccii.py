@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from sanlyx.blocks.eccii import CMIM_DENSITY, PORTS, Eccii, cells
+from sanlyx.blocks.eccii import CMIM_DENSITY, PORTS, Eccii, cells, nearest_divisor
 from sanlyx.primitives.cap_array import cmim_farad
 from sanlyx.writers import spice
 
@@ -91,3 +91,27 @@ def test_shield_sits_between_z_and_the_nmos_cascode():
     assert devices["XMNZOC"][1] == "ZX"
     assert not [name for name, nodes in devices.items() if name != "XMNZOX" and "Z" in nodes[1:4]
                 and name not in ("XMPZOC",)]
+
+
+@pytest.mark.parametrize(("units", "preferred", "expected"), [
+    (96, 6, 6),      # divides
+    (128, 6, 8),     # 4 and 8 are equally near: the larger
+    (160, 6, 5),     # 5 is nearer than 8
+    (160, 7, 8),     # 8 is nearer than 5
+    (24, 100, 24),   # past the units: the units themselves
+    (7, 3, 1),       # a prime: 1 is nearer than 7
+])
+def test_nearest_divisor(units, preferred, expected):
+    assert nearest_divisor(units, preferred) == expected
+
+
+@pytest.mark.parametrize(("units", "preferred"), [(0, 6), (96, 0), (-4, 6)])
+def test_nearest_divisor_refuses_counts_below_one(units, preferred):
+    with pytest.raises(ValueError):
+        nearest_divisor(units, preferred)
+
+
+def test_study_counts_build_with_a_dividing_replica():
+    for units in (24, 48, 96, 128, 160, 192, 256):
+        cell = Eccii(quad_units=units, replica_units=nearest_divisor(units, Eccii.replica_units))
+        assert units % cell.replica_units == 0

@@ -31,6 +31,15 @@ def quad_cell(units: int) -> str:
     return "gain_quad" if units == 96 else f"gain_quad{units}"
 
 
+def nearest_divisor(units: int, preferred: int) -> int:
+    """The divisor of units nearest to preferred, the larger of two equally near; the replica's unit count
+    for a quad of this many units, whose base current is then copied units / divisor times."""
+    if units < 1 or preferred < 1:
+        raise ValueError(f"units = {units} and preferred = {preferred} must both be at least 1")
+    divisors = [d for d in range(1, units + 1) if units % d == 0]
+    return min(divisors, key=lambda d: (abs(d - preferred), -d))
+
+
 @dataclasses.dataclass(frozen=True)
 class Eccii(Generator):
     """An ECCII at 3.3 V: a class-AB follower from Y to X, copies of its output current, an npn13G2
@@ -42,7 +51,7 @@ class Eccii(Generator):
 
     name: str = "eccii"
     polarity: int = 1
-    quad_units: Count = count(96, 24, 128, step=2)
+    quad_units: Count = count(96, 24, 256, step=2)
 
     # Bias units from IF: one NMOS or PMOS unit carries 2.5 uA
     bias_n_width: Micron = length(1.0, 0.5, 10.0, WIDTH_GRID)

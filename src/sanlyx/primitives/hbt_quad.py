@@ -62,7 +62,7 @@ class HbtQuad(Generator):
     wired as dummies, so the array and its centroid stay as they are."""
 
     name: str = "hbt_quad"
-    units: Count = count(12, 2, 128, step=2)
+    units: Count = count(12, 2, 256, step=2)
     emitter_ratio_a: Ratio = quantity(1.0, 0.0625, 1.0)
     # False passes selft=0 to every unit, which takes the kit's thermal node out of the model
     self_heating: bool = True
