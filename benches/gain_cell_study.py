@@ -565,7 +565,7 @@ def main() -> int:
     parser = argparse.ArgumentParser(description="HD2 and Z offset of the ECCII gain cell against the quad's units")
     parser.add_argument("--units", type=int, nargs="+", default=[96, 48, 24])
     parser.add_argument("--samples", type=int, default=300)
-    parser.add_argument("--jobs", type=int, default=3, choices=(1, 2, 3))
+    parser.add_argument("--jobs", type=int, default=3, choices=range(1, 9))
     parser.add_argument("--compare", type=int, default=30, help="transient samples at 96 units beside the DC form")
     parser.add_argument("--generator-commit", help="take the generators from this commit, not the working tree")
     parser.add_argument("--output", type=Path, default=ROOT / "build" / "gain_cell")
