@@ -15,8 +15,9 @@ def cells() -> dict[str, Generator]:
         GuardRing(name="nwell_ring", well="nwell"),
         HbtQuad(name="hbt_quad", units=12),
         # Each unit of the ECCII's quad dissipates under 3 uW, about 30 mK through the kit's 11 kK/W, while
-        # the thermal nodes of its 484 instances stalled the DC solution for minutes; so they are left out
-        HbtQuad(name="gain_quad", units=96, self_heating=False),
+        # the thermal nodes of its instances (484 at 96 units) stalled the DC solution for minutes; so they
+        # are left out
+        HbtQuad(name="gain_quad", units=eccii.GAIN_QUAD_UNITS, self_heating=False),
         *mos_array.cells(),
         res_array.cells(),
         cap_array.cells(),

@@ -26,9 +26,13 @@ def micron(value: float) -> str:
     return f"{round(value, 4):g}u"
 
 
+# Units per gain-quad device, chosen by the gain-cell study (doc/gain_cell.rst)
+GAIN_QUAD_UNITS = 96
+
+
 def quad_cell(units: int) -> str:
     """Name of the gain quad cell with this many units per device."""
-    return "gain_quad" if units == 96 else f"gain_quad{units}"
+    return "gain_quad" if units == GAIN_QUAD_UNITS else f"gain_quad{units}"
 
 
 def nearest_divisor(units: int, preferred: int) -> int:
@@ -51,7 +55,7 @@ class Eccii(Generator):
 
     name: str = "eccii"
     polarity: int = 1
-    quad_units: Count = count(96, 24, 256, step=2)
+    quad_units: Count = count(GAIN_QUAD_UNITS, 24, 256, step=2)
 
     # Bias units from IF: one NMOS or PMOS unit carries 2.5 uA
     bias_n_width: Micron = length(1.0, 0.5, 10.0, WIDTH_GRID)
