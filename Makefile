@@ -8,7 +8,7 @@ export OMP_NUM_THREADS := 1
 CELLS := sub_ring nwell_ring hbt_quad hv_nmirror hv_pmirror hv_npair hv_ppair rppd_array8 cmim_array2
 HBT_CELLS := sub_ring hbt_quad
 
-.PHONY: all views test pytest checks signoff gain-cell clean
+.PHONY: all views test pytest checks signoff gain-cell mismatch-groups clean
 
 # Build layouts and netlists into build/ and leave the committed views alone
 all:
@@ -31,9 +31,14 @@ checks: all
 signoff: all
 	signoff run signoff/sanlyx.toml | tee build/signoff.txt
 
-# Fix the gain quad's unit count from 300 Monte Carlo samples per count (outside CI, about 1 h on three cores)
+# Fix the gain quad's unit count from 300 Monte Carlo samples per count (outside CI; the last run, four counts six
+# jobs at a time, spent 52 minutes in Monte Carlo runs, as doc/gain_cell.rst records)
 gain-cell:
 	$(PYTHON) benches/gain_cell_study.py --samples 300 --jobs 3
+
+# Split the gain cell's HD2 and Z offset sigma by device group, 40 samples a group (outside CI, about 30 min on three cores)
+mismatch-groups:
+	$(PYTHON) benches/mismatch_groups.py --samples 40 --jobs 3
 
 clean:
 	rm -rf build

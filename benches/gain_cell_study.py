@@ -5,9 +5,11 @@ from __future__ import annotations
 
 import argparse
 import csv
+import dataclasses
 import datetime
 import hashlib
 import json
+import math
 import os
 import re
 import resource
@@ -22,7 +24,7 @@ sys.path.insert(0, str(ROOT / "src"))
 
 from sanlyx import ngspice  # noqa: E402
 from sanlyx.analysis import gain_cell  # noqa: E402
-from sanlyx.blocks.eccii import quad_cell  # noqa: E402
+from sanlyx.blocks.eccii import Eccii, quad_cell  # noqa: E402
 from sanlyx.primitives.hbt_quad import HbtQuad  # noqa: E402
 
 GENERATOR = ROOT / "src" / "sanlyx" / "blocks" / "eccii.py"
@@ -388,7 +390,7 @@ def write_doc(summary: dict, path: Path) -> None:
                       str(records[units]["jobs"])] for units in sorted(records)])
 
     # Name the samples that needed a second run
-    again = [f"{', '.join(str(number) for number in records[units]['retried'])} at {units} units"
+    again = [f"{', '.join(str(number) for number in sorted(records[units]['retried']))} at {units} units"
              for units in sorted(records) if records[units].get("retried")]
     retried = ""
     if again:
@@ -398,6 +400,7 @@ def write_doc(summary: dict, path: Path) -> None:
     # Split each sigma into the quad's part and the rest
     order = sorted(records)
     split_text = ""
+    unreachable = []
     if len(order) >= 2:
         hd2_quad, hd2_rest = gain_cell.split(order, [records[units]["hd2_sigma"] for units in order])
         offset_quad, offset_rest = gain_cell.split(order, [records[units]["offset_sigma"] for units in order])
@@ -412,15 +415,35 @@ def write_doc(summary: dict, path: Path) -> None:
                                           ("the Z offset", offset_quad, offset_rest, gain_cell.OFFSET_LIMIT_UA)):
             units = gain_cell.units_needed(quad, rest, limit)
             if units is None:
+                unreachable.append(figure)
                 needs.append(f"no count of quad units brings {figure} under its limit, because the rest alone "
                              "reaches it")
             else:
-                needs.append(f"{figure} meets its limit from about {units:.0f} units per device")
-        split_text += (" With the rest as it is, " + ", and ".join(needs) + ". The generator allows at most "
-                       "128 units per device.\n")
+                needs.append(f"the fit puts {figure} at its limit from about {units:.0f} units per device")
+        most = next(field for field in dataclasses.fields(Eccii) if field.name == "quad_units").metadata["range"].high
+        default_units = gain_cell.DEFAULT_UNITS
+        fitted = (f"The fit is a line through {len(order)} points, not through each: at {default_units} units it "
+                  f"gives {math.hypot(hd2_quad, hd2_rest):.4f} % and {math.hypot(offset_quad, offset_rest):.3f} uA "
+                  f"where the samples read {records[default_units]['hd2_sigma']:.4f} % and "
+                  f"{records[default_units]['offset_sigma']:.3f} uA.") if default_units in records else ""
+        split_text += (" With the rest as it is, " + ", and ".join(needs) + f". The generator allows at most "
+                       f"{most:g} units per device. {fitted}\n")
 
     # Word the choice
-    if chosen is None:
+    default = records[gain_cell.DEFAULT_UNITS]
+    if chosen is None and unreachable:
+        met = [figure for figure, sigma, limit in (("HD2", default["hd2_sigma"], gain_cell.HD2_LIMIT_PCT),
+                                                   ("the Z offset", default["offset_sigma"],
+                                                    gain_cell.OFFSET_LIMIT_UA)) if sigma < limit]
+        limits = "its limit" if len(unreachable) == 1 else "their limits"
+        choice = (f"No studied count meets both limits. By the split below, {' and '.join(unreachable)} can't be "
+                  f"brought under {limits} by any count of quad units, because the part outside the quad reaches "
+                  "the limit alone, so a larger count would cost area and simulation time without meeting it. ")
+        if met:
+            choice += f"At {gain_cell.DEFAULT_UNITS} units {' and '.join(met)} meets its limit. "
+        choice += (f"gain_quad keeps {gain_cell.DEFAULT_UNITS} units per device, and the miss stays listed in "
+                   "signoff/pending. The limits stay as they are.")
+    elif chosen is None:
         choice = (f"No studied count at or above {gain_cell.DEFAULT_UNITS} units meets both limits, so "
                   f"{gain_cell.DEFAULT_UNITS} misses and the unit count must rise past every count studied. "
                   "The limits stay as they are.")

@@ -14,7 +14,7 @@ project's own layout checks, and the ECCII as a schematic: eccii and eccii_minus
 eccii_range, eccii_hd2, eccii_op, eccii_off and cascode_loops judged by ``signoff run``
 at all five corners and, for k and HD2, over 30 fixed-seed Monte Carlo samples at tt.
 The ECCII's figures below come from ``signoff run signoff/sanlyx.toml`` on
-2026-12-24 with the schematic of commit 387b982 (doc/eccii.rst holds the table). The ECCII has no
+2026-12-25 with the schematic of commit 0e94488, which later commits left as it is (doc/eccii.rst holds the table). The ECCII has no
 layout yet, and there is no bias block, biquad or biquad bench. A row marked open
 tells you which bench, cell or study must exist before the fix can be shown to hold.
 
@@ -123,10 +123,11 @@ Findings fixed in the plan
        into the diodes. Code 0 turns off the ECCII's whole slice, and r_x is required
        only up to 500 kHz. The per-branch budget at k = 0, 1 and 2 gives 2.12 mA
        typical in the worst modes, with a target of 3.0 mA at the worst corner.
-     - Partly covered. Bench eccii_op reads the ECCII+'s VDD pin at tt as 162,
-       287 and 412 µA at k = 0, 1 and 2, IA1, IA2, IF and IB's sink legs left out, against 255 µA
+     - Partly covered. Bench eccii_op reads the ECCII+'s VDD pin at tt as 160,
+       288 and 416 µA at k = 0, 1 and 2 (156 to 419 µA over the five corners,
+       signoff run of 2026-12-25), IA1, IA2, IF and IB's sink legs left out, against 255 µA
        at k = 1 and 430 µA at k = 2 in the per-branch budget; code 0 draws at
-       most 0.020 µA (bench eccii_off). The supply bench on the biquad and the
+       most 0.040 µA, at fast_hot (bench eccii_off, the same run). The supply bench on the biquad and the
        crossing study at 3.6 V are open.
    * - R8
      - About 105 ECCII runs, 130 extracted-biquad runs and six fault copies, run two
@@ -137,14 +138,18 @@ Findings fixed in the plan
        at the ECCII and biquad steps. Envelope transients are short and start near
        steady state. Each fault rebuilds only the cell it touches, and the
        agreement study reuses the extraction from signoff.
-     - Not met so far. A clean-clone ``.ci/run`` pinned to two cores (taskset)
-       took 56 minutes on 2026-12-24 at commit 030241c, of which signoff's
-       spec check took 54, with the ECCII on the schematic and no biquad yet.
-       That is past the 50 minute target before any biquad bench, so the ECCII's
-       Monte Carlo and corner runs must be cut in cost, not in count, before the
-       biquad's benches are added. By the times of the runs' files, bench k took
-       37 of about 97 simulation minutes, eccii_range 24, eccii_hd2 14 and
-       eccii_off 11. The same run took 17 minutes on eight cores.
+     - Within the target by the last pinned run, with the biquad still to come.
+       ``taskset -c 0,1 signoff run signoff/sanlyx.toml`` took 2726 s (45.4
+       minutes, the spec check 2710 s) at commit 6f165b7 on 2026-12-25, while
+       the gain-cell study held the other six cores. That run came before the
+       rows eccii_z_offset_mc and eccii_minus_z_offset_mc, about 360 s of
+       simulation more, or about 3 minutes on two cores, and the pinned run was
+       not repeated with them. The whole run with them took 13 min 46 s on
+       eight cores on 2026-12-25. An earlier clean-clone ``.ci/run`` pinned to
+       two cores took 56 minutes at commit 030241c (2026-12-24); by the times
+       of its runs' files bench k took 37 of about 97 simulation minutes,
+       eccii_range 24, eccii_hd2 14 and eccii_off 11. The biquad's benches
+       must fit in what is left, and the time is measured again at step 8.
    * - R9
      - With C1 open, the LP response has one pole near 152 kHz and one near 16 MHz.
        An f0 taken from the magnitude (−3 dB near 153 kHz) lands inside the window,
@@ -245,8 +250,8 @@ built.
      - The premise holds for hbt_quad. The 300-sample quad study gives 2.7 to
        3.0 % sigma per device and 5.9 % sigma of Δ, so HD2 at x = 0.5 is 0.73 %
        sigma for one cell and 1.27 % for three. With 96 units the gain-cell study
-       (doc/gain_cell.rst) gives 0.167 % HD2 sigma at 25 µA peak, of which 0.139 %
-       is the quad's. The lp_thd bench on the biquad and its Monte Carlo row are
+       (doc/gain_cell.rst, 2026-12-25) gives 0.146 % HD2 sigma at 25 µA peak, of
+       which 0.137 % is the quad's. The lp_thd bench on the biquad and its Monte Carlo row are
        open.
    * - S2
      - Node 1 in mode 4 peaks at 25 µA × 25 kΩ × 1.512 = 0.945 V only at typical R.
@@ -363,21 +368,25 @@ offset, supply and THD were found sound.
      - Minor
      - The gain-cell study decides the unit count on 300 samples. The CI row on
        the 30 fixed seeds stays at 0.15 %.
-     - Not met. The gain-cell study ran 300 samples at 24, 48 and 96 units per
-       device (doc/gain_cell.rst, generators of commit 3d90a6a): 96 units give
-       0.167 % HD2 sigma and 1.51 µA Z offset sigma, and both miss. The part that
-       the quad's count does not reduce (legs, copies, mirrors) is 0.096 % and
-       1.17 µA, so HD2 would need about 141 units and the offset can't be met by
-       units alone. gain_quad keeps 96 until that part is reduced. Scratch runs of
-       single width errors put that part on the copies: 1 % on the NMOS or the
-       PMOS copy moves the signed HD2 by 0.051 % or −0.046 %, because the class-AB
-       output devices' sum current varies as the square of i_x and a copy ratio
-       error passes a share of it on; 1 % on a sink or a Z mirror device moves it
-       by less than 0.001 %. Bench eccii_hd2's row over 30 seeds reads 0.155 % for
-       eccii and 0.158 % for eccii_minus (signoff run, 2026-12-25). Output devices
-       and copies at twice the gate area gave 0.141 %, but the follower's phase
-       margin fell to 48.2° open at fast_cold and r_x rose to 129 Ω, so that change
-       was not taken (signoff sim, 2026-12-25). The FFT script is covered by its tests, including a square-law record compared with a hand calculation.
+     - HD2 is met over 300 samples and missed on the 30 seeds, and the Z offset
+       is not met. The gain-cell study
+       (doc/gain_cell.rst, generator at commit 6f165b7, 2026-12-25) gives
+       0.1463 % HD2 sigma and 1.676 µA Z offset sigma at 96 units per device, and
+       0.1434 % and 1.561 µA at 128. HD2 meets at 96, and bench eccii_hd2's row
+       over the 30 fixed seeds reads 0.155 % for eccii and 0.158 % for
+       eccii_minus (signoff run, 2026-12-25), the spread that this finding
+       predicts. The fit over the counts puts 1.33 µA of the offset outside the
+       quad, so no count meets the offset, and gain_quad keeps 96. The project
+       rows eccii_z_offset_mc and eccii_minus_z_offset_mc hold the offset to
+       1.1 µA over 30 seeds of bench eccii_op and read 1.35 and 1.32 µA
+       (signoff run, 2026-12-25). The split by
+       device group (doc/mismatch_groups.rst) names the copies of the output
+       devices, the output devices and the diode sink. Three attempts at the
+       copies and the count are recorded in signoff/pending under
+       eccii_hd2_mc/schematic. Larger copies cost the follower its phase margin,
+       and 128 units cost about twice the transient time. The FFT script is
+       covered by its tests, including a square-law record compared with a hand
+       calculation.
 
 When you change the architecture later, the change gets the same review, and its
 findings are added here in the same form.

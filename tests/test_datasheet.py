@@ -120,6 +120,14 @@ def test_samples_give_least_greatest_and_count(tmp_path):
     assert "least and greatest of its 3 mismatch samples" in paragraph_of(text, "k_error_mc")
 
 
+def test_a_statistic_row_gives_one_value_a_point(tmp_path):
+    text = page("good", tmp_path)
+    print(paragraph_of(text, "k_sigma_mc"))
+    assert rows_of(text, "k_sigma_mc") == [("tt", "1", "0", "0.0017", "sigma of 3 samples")]
+    assert "Each point gives the sigma of its 3 mismatch samples." in paragraph_of(text, "k_sigma_mc")
+    assert "least and greatest" not in paragraph_of(text, "k_sigma_mc")
+
+
 # Least and greatest
 
 @pytest.mark.parametrize("case, tt, cold, worst", [
@@ -224,7 +232,7 @@ def test_included_rows_come_before_the_own_rows():
     config = datasheet.load_config(CONFIG, ROOT)
     names = [row.name for row in config.rows]
     print(names)
-    assert names == ["lp_f0", "k_error", "k_error_mc", "eccii_r_x", "eccii_tau", "k_unity_systematic"]
+    assert names == ["lp_f0", "k_error", "k_error_mc", "eccii_r_x", "eccii_tau", "k_unity_systematic", "k_sigma_mc"]
     assert config.corners == ("tt", "slow_cold", "fast_hot") and config.typical == "tt"
 
 

@@ -323,3 +323,17 @@ def test_page_marks_fewer_samples_as_preliminary(tmp_path):
     text = page.read_text()
     assert "preliminary: each count ran 30 samples" in text
     assert "The chosen count is 24 units per device" in text
+
+
+def test_page_keeps_96_when_no_count_can_meet_the_offset(tmp_path):
+    page = tmp_path / "gain_cell.rst"
+    study.write_doc(summary(300, {24: (0.29, 2.3), 48: (0.21, 1.9), 96: (0.146, 1.68), 128: (0.140, 1.62)}), page)
+    text = page.read_text()
+    assert "the Z offset can't be brought under its limit by any count" in text
+    assert "At 96 units HD2 meets its limit" in text
+    assert "gain_quad keeps 96 units per device" in text
+    assert "must rise" not in text
+    # The fit's figure at 96 units stands beside the samples' own, so a count that the fit puts on the other
+    # side of the limit is read against what was measured
+    assert "where the samples read 0.1460 % and 1.680 uA" in text
+    assert "the fit puts HD2 at its limit from about" in text

@@ -70,6 +70,7 @@ class Row:
     at: tuple[tuple[str, tuple], ...]
     samples: int
     stretch: bool
+    statistic: str = ""
 
     @property
     def bench(self) -> str:
@@ -238,7 +239,8 @@ def load_config(path: Path, root: Path | None = None) -> Config:
             raise DatasheetError(f"{path}: row {name} names corner {', '.join(unknown)}, which is not configured")
         rows.append(Row(name, figure, str(entry.get("cell", "")), str(entry.get("unit", "")),
                         str(entry.get("about", "")), tuple(entry.get("corners", [])), conditions,
-                        int(entry.get("samples", 0)), bool(entry.get("stretch", False))))
+                        int(entry.get("samples", 0)), bool(entry.get("stretch", False)),
+                        str(entry.get("statistic", ""))))
     return Config(tuple(corners), typical, tuple(rows))
 
 
@@ -501,18 +503,24 @@ def entry_text(entry: Entry) -> list[str]:
         text.append(f"This run did not simulate it, so every figure reads {NOT_RUN}.")
     if entry.netlists:
         text.append("It was simulated on " + " and ".join(NETLISTS[name] for name in entry.netlists) + ".")
-    if row.samples:
+    if row.samples and row.statistic:
+        text.append(f"Each point gives the {escape(row.statistic)} of its {row.samples} mismatch samples.")
+    elif row.samples:
         text.append(f"Each point gives the least and greatest of its {row.samples} mismatch samples.")
 
-    # List every corner and point
+    # List every corner and point; a statistic is one value a point
     body = []
     for figure in entry.figures:
         changes = dict(figure.changes)
         count = figure.statistic or (str(figure.count) if figure.count else NOT_RUN)
-        body.append((figure.corner, *[escape(shown(changes[key])) if key in changes else "" for key in keys],
-                     value_cell(figure.least), value_cell(figure.greatest), escape(count)))
-    header = ("corner", *map(escape, keys), f"least ({row.unit})" if row.unit else "least",
-              f"greatest ({row.unit})" if row.unit else "greatest", "values")
+        where = (figure.corner, *[escape(shown(changes[key])) if key in changes else "" for key in keys])
+        if row.statistic:
+            body.append((*where, value_cell(figure.least), escape(count)))
+        else:
+            body.append((*where, value_cell(figure.least), value_cell(figure.greatest), escape(count)))
+    named = [escape(row.statistic)] if row.statistic else ["least", "greatest"]
+    header = ("corner", *map(escape, keys), *[f"{name} ({row.unit})" if row.unit else name for name in named],
+              "values")
     title = escape(row.about or row.name)
     return [*heading(f"Row {escape(row.name)}", "^"), " ".join(text), "", *table(title, header, body)]
 

@@ -103,6 +103,16 @@ cell = "eccii"
 min = 0.995
 max = 1.005
 at = {kratio = 1.0, ydc = [-0.8, 0.0, 0.8]}
+
+[[spec]]
+name = "k_sigma_mc"
+about = "sigma of k over 3 samples"
+figure = "k.k_over_nominal"
+cell = "eccii"
+max = 0.01
+samples = 3
+statistic = "sigma"
+at = {kratio = [1.0], ydc = [0.0]}
 """
 
 # Rows as the tables list them: name, about, min, max, unit, stretch
@@ -113,6 +123,7 @@ ROWS = (
     ("eccii_r_x", "largest |v(x) / i_x| from 1 kHz to 500 kHz", None, 100, "ohm", False),
     ("eccii_tau", "ECCII delay from the phase of i_z / i_x at 150 kHz", None, None, "ns", True),
     ("k_unity_systematic", "k at k = 1 within 0.5 %", 0.995, 1.005, "", False),
+    ("k_sigma_mc", "sigma of k over 3 samples", None, 0.01, "", False),
 )
 
 # Values as signoff's values.csv lists them, by row
@@ -123,6 +134,7 @@ GOOD = {
                    ("tt kratio=1.0 ydc=0.0 sample 3", "0.9947")],
     "eccii_tau": [("tt", "14.2")],
     "k_unity_systematic": [("tt kratio=1.0 ydc=0.0", "0.996432")],
+    "k_sigma_mc": [("tt kratio=1.0 ydc=0.0, sigma of 3 samples", "0.0017")],
 }
 
 # A run of bench k alone with --samples 0 chooses the rows of k without samples

@@ -31,7 +31,7 @@ The ECCII's benches are in benches/ and in signoff/sanlyx.toml, each for both ce
 
 gain_quad and the cascode replica of the ECCII pass `selft=0` to the kit's npn13G2, which takes its thermal node out of the model. No unit of the quad dissipates more than 3 uW (about 30 mK of self-heating), while the thermal nodes of 484 instances made the DC solution take minutes of gmin stepping at some corners. hbt_quad keeps the kit's default.
 
-`make gain-cell` runs the gain-cell study (300 fixed-seed Monte Carlo samples at 24, 48 and 96 units per device, two or three at a time; its last run took 66 minutes of wall time over the three counts, as doc/gain_cell.rst records, so it is not part of `make test`); doc/gain_cell.rst holds its table and the count chosen.
+`make gain-cell` runs the gain-cell study (300 fixed-seed Monte Carlo samples at 24, 48 and 96 units per device, three at a time; its last run, at 24, 48, 96 and 128 units six at a time, spent 52 minutes of wall time in the Monte Carlo runs, as doc/gain_cell.rst records, so it is not part of `make test`); doc/gain_cell.rst holds its table and the count chosen. `make mismatch-groups` runs the same testbench over 40 seeds with the mismatch of one device group at a time and writes doc/mismatch_groups.rst, which shows where the HD2 and Z offset spread comes from.
 
 Everything else of the specification (the ECCII's layout, the bias block, the biquad and the studies) is not built yet. Each such part is a row of `signoff/pending`, which CI prints.
 
@@ -132,5 +132,5 @@ Like the kit's deck, LU.b counts any p+ Activ outside NWell as a tie, contacted 
 | cells/, lef/ | generated SPICE subcircuits and LEF abstracts, committed |
 | signoff/ | the signoff configuration, the locked limits copied from the project's lock, and `pending` |
 | tests/ | pytest tests, with inputs written here in tests/cases/ and the fault patches in tests/faults/ |
-| doc/ | the design review, the gain-cell study and the ECCII datasheet |
+| doc/ | the design review, the gain-cell study, the mismatch split by device group and the ECCII datasheet |
 | build/ | everything generated, never committed |

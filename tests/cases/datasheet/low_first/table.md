@@ -6,3 +6,4 @@
 | largest \|v(x) / i_x\| from 1 kHz to 500 kHz | at most 100 |  | ohm |  |  |  | not measured |
 | ECCII delay from the phase of i_z / i_x at 150 kHz | no limit |  | ns |  |  |  | not measured (stretch) |
 | k at k = 1 within 0.5 % | at least 0.995, at most 1.005 |  |  |  |  |  | not measured |
+| sigma of k over 3 samples | at most 0.01 |  |  |  |  |  | not measured |

@@ -6,3 +6,4 @@
 | largest \|v(x) / i_x\| from 1 kHz to 500 kHz | at most 100 |  | ohm |  |  |  | not measured |
 | ECCII delay from the phase of i_z / i_x at 150 kHz | no limit | 14.2 | ns | tt | 14.2 | 14.2 | measured on the schematic (stretch) |
 | k at k = 1 within 0.5 % | at least 0.995, at most 1.005 | 0.99643 |  | tt kratio=1.0 ydc=0.0 | 0.99643 | 0.99643 | met on the schematic |
+| sigma of k over 3 samples | at most 0.01 | 0.0017 |  | tt kratio=1.0 ydc=0.0, sigma of 3 samples | 0.0017 | 0.0017 | met on the schematic |
