@@ -5,8 +5,8 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/src
 export OMP_NUM_THREADS := 1
 
-CELLS := sub_ring nwell_ring hbt_quad hv_nmirror hv_pmirror hv_npair hv_ppair rppd_array8 cmim_array2
-HBT_CELLS := sub_ring hbt_quad
+CELLS := sub_ring nwell_ring hbt_quad gain_quad hv_nmirror hv_pmirror hv_npair hv_ppair rppd_array8 cmim_array2
+HBT_CELLS := sub_ring hbt_quad gain_quad
 
 .PHONY: all views test pytest checks signoff gain-cell mismatch-groups clean
 

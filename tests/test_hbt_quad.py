@@ -109,3 +109,19 @@ def test_self_heating_is_left_out_only_where_asked():
 def test_self_heating_must_be_a_bool(value):
     with pytest.raises(ValueError, match="self_heating"):
         HbtQuad(units=12, self_heating=value)
+
+
+def test_library_gain_quad_shares_the_centre_at_the_chosen_count():
+    # gain_quad is the cell that the ECCII instantiates, at the count that the gain-cell study chose
+    from sanlyx.blocks.eccii import GAIN_QUAD_UNITS
+    from sanlyx.library import cells
+
+    quad = cells()["gain_quad"]
+    assert quad.units == GAIN_QUAD_UNITS == 96
+    placed = quad.placement()
+    centre = array_centre(quad)
+    for device in DEVICES:
+        x, y = centroid(placed, device)
+        print(f"gain_quad: {device} centroid ({x:.3f}, {y:.3f}), centre ({centre[0]:.3f}, {centre[1]:.3f})")
+        assert abs(x - centre[0]) <= GRID and abs(y - centre[1]) <= GRID
+        assert sum(unit.device == device for unit in placed) == GAIN_QUAD_UNITS

@@ -11,6 +11,7 @@ The library is proved on the electronically tunable second-order filter of the E
 | sub_ring | `guard_ring.GuardRing` | closed p+ substrate ring tied to VSS, around one npn13G2 | 99 |
 | nwell_ring | `guard_ring.GuardRing` | closed n+ ring in NWell tied to VDD, around one sg13_hv_pmos | 34 |
 | hbt_quad | `hbt_quad.HbtQuad` | npn13G2 devices A to D, 12 separate Nx = 1 units each, common centroid, a ring of dummies and its own substrate ring | 3223 |
+| gain_quad | `hbt_quad.HbtQuad(units=96, self_heating=False)` | the ECCII's translinear quad: 96 units per device in a 20 by 20 grid with its dummy ring and its own substrate ring, 484 npn13G2 instances; 8259 fF of wiring capacitance by signoff's pex | 18170 |
 | hv_nmirror | `mos_array.MosArray` | cascoded 1:1:1:1 sg13_hv_nmos mirror, 85 um2 of gate per leg, for the bias slices | 1804 |
 | hv_pmirror | `mos_array.MosArray` | the same in sg13_hv_pmos | 1935 |
 | hv_npair | `mos_array.MosArray` | sg13_hv_nmos differential pair, ABBA over BAAB | 365 |
@@ -24,7 +25,6 @@ Cells that exist as schematics only, judged by signoff on the schematic (`layout
 
 | cell | generator | contents |
 |---|---|---|
-| gain_quad | `hbt_quad.HbtQuad(units=96, self_heating=False)` | the ECCII's translinear quad, 96 units per device in a 20 by 20 grid with its dummy ring, 484 npn13G2 instances; its layout builds but is not signed off yet |
 | eccii, eccii_minus | `sanlyx.blocks.eccii.Eccii` | the ECCII+ and ECCII- at 3.3 V: a complementary-input, class-AB, Miller-compensated follower from Y to X, cascoded copies of its output devices, the translinear gain cell on gain_quad and 1:2 output mirrors with regulated cascodes; `polarity` picks +1 or -1 |
 
 The ECCII's benches are in benches/ and in signoff/sanlyx.toml, each for both cells: `k` (the DC slope of i_z over i_x with X into 25 kOhm, at I_B / I_A = 0.5, 1 and 2 and Y at VCM - 0.8, VCM and VCM + 0.8 V), `eccii_ac` (the follower's unity-gain bandwidth and phase margin into 25 kOhm and open, r_x, r_z over Z's range, and the delay tau with X into 25 kOhm and into 12.5 kOhm, which split it into tau0 at zero load and the capacitance C_x at X whose current the copies pass on), `eccii_range` (DC sweeps of Y, X and Z over VCM +/- 1.4 V, post-processed into the terminal range and its margin), `eccii_hd2` (HD2 of i_z at 25 uA peak and 15 kHz from one coherent period after half a period of settling), `eccii_op` (the largest npn13G2 collector-emitter voltage, the base-current replica's included, at k = 0, 0.5, 1 and 2, the supply current at k = 0, 1 and 2, and the Y-X and Z offsets), `eccii_off` (code 0: supply current and the currents into Y and Z) and `cascode_loops` (a command bench that breaks each regulated cascode of the Z mirrors at its gate and reads the loop gain by double injection). Each ECCII- deck is written from its ECCII+ deck by `python3 -m sanlyx.decks`; run it after you edit a deck, because a test compares them. Every simulation runs with one thread and `reltol=1e-5` (the `[spice]` table of the configuration), because at the default 1e-3 the DC slope of k moved by a few tenths of a percent between neighbouring points. The package `sanlyx.analysis` holds the scripts that benches post-process with: `fft` (HD2, HD3 and THD of a coherent record that ngspice wrote with `wrdata`), `terminal_range` (the terminal range and its margin against the required range at SIGNOFF_TEMP) and `loop_gain` (Middlebrook's combination of the two injections and the phase margin). `python3 -m sanlyx.datasheet` writes doc/eccii.rst from a sign-off run's spec/ folder.
@@ -65,7 +65,7 @@ The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` mean
 
 ### hbt_quad
 
-The units of each device are placed in pairs mirrored through the array centre, so the mean of each device's unit centres is the array centre. The unit count must therefore be even (2 to 32). The kit models npn13G2 mismatch as a 10 % area factor on each instance, whatever its Nx, so only separate instances average it down (2.9 % sigma per device with 12 units).
+The units of each device are placed in pairs mirrored through the array centre, so the mean of each device's unit centres is the array centre. The unit count must therefore be even (2 to 256). The kit models npn13G2 mismatch as a 10 % area factor on each instance, whatever its Nx, so only separate instances average it down (2.9 % sigma per device with 12 units).
 
 | port | meaning |
 |---|---|
