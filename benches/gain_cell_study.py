@@ -125,7 +125,7 @@ from sanlyx.primitives.hbt_quad import HbtQuad
 units, cells = int(sys.argv[1]), Path(sys.argv[2])
 replica = nearest_divisor(units, Eccii.replica_units)
 Eccii(name="eccii", quad_units=units, replica_units=replica).spice(cells)
-HbtQuad(name=quad_cell(units), units=units).spice(cells)
+HbtQuad(name=quad_cell(units), units=units, self_heating=False).spice(cells)
 known = library.cells()
 for name in sys.argv[3:]:
     known[name].spice(cells)

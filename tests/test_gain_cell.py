@@ -337,3 +337,13 @@ def test_page_keeps_96_when_no_count_can_meet_the_offset(tmp_path):
     # side of the limit is read against what was measured
     assert "where the samples read 0.1460 % and 1.680 uA" in text
     assert "the fit puts HD2 at its limit from about" in text
+
+
+def test_study_quads_match_the_library_netlist(tmp_path):
+    # The study writes its own quad for each count; at 96 units it must be the signed-off gain_quad's netlist
+    study.prepare(96, tmp_path / "units96", ROOT / "src")
+    written = (tmp_path / "units96" / "cells" / "gain_quad.spice").read_text()
+    committed = (ROOT / "cells" / "gain_quad.spice").read_text()
+    body = [line for line in written.splitlines() if not line.startswith("*")]
+    print(f"{len(body)} lines written, first unit: {next(line for line in body if line.startswith('XQA1 '))}")
+    assert body == [line for line in committed.splitlines() if not line.startswith("*")]
