@@ -8,17 +8,29 @@ export OMP_NUM_THREADS := 1
 CELLS := sub_ring nwell_ring hbt_quad gain_quad hv_nmirror hv_pmirror hv_npair hv_ppair rppd_array8 cmim_array2
 HBT_CELLS := sub_ring hbt_quad gain_quad
 
-.PHONY: all views test pytest checks signoff gain-cell mismatch-groups clean
+.PHONY: all views test pytest checks agreement hand-analysis signoff gain-cell mismatch-groups clean
 
 # Build layouts and netlists into build/ and leave the committed views alone
-all:
+all: build/eccii.osdi
 	$(PYTHON) -m sanlyx build --no-refresh
+
+# Compile the behavioural ECCII for ngspice
+build/eccii.osdi: veriloga/eccii.va
+	mkdir -p build
+	openvaf $< -o $@
+
+# Write the behavioural ECCII and the hand analysis again from the datasheet
+veriloga/eccii.va: veriloga/make_eccii.py doc/eccii.rst
+	$(PYTHON) veriloga/make_eccii.py
+
+hand-analysis:
+	$(PYTHON) benches/hand_analysis.py
 
 # Rewrite the committed cells/ and lef/ after a generator changes
 views:
 	$(PYTHON) -m sanlyx build
 
-test: all pytest checks signoff
+test: all pytest checks agreement signoff
 
 pytest:
 	$(PYTHON) -m pytest -q
@@ -28,15 +40,20 @@ checks: all
 	for cell in $(HBT_CELLS); do $(PYTHON) -m sanlyx.checks.guard_ring build/gds/$$cell.gds || exit 1; done
 	$(PYTHON) -m sanlyx.checks.rules $(CELLS:%=build/gds/%.gds)
 
+# Compare the symbolic biquad with the ideal-ECCII netlist in every mode; writes doc/agreement.rst
+agreement:
+	$(PYTHON) benches/agreement.py
+
 signoff: all
 	signoff run signoff/sanlyx.toml | tee build/signoff.txt
 
-# Fix the gain quad's unit count from 300 Monte Carlo samples per count (outside CI; the last run, four counts six
-# jobs at a time, spent 52 minutes in Monte Carlo runs, as doc/gain_cell.rst records)
+# Fix the gain quad's unit count from 300 Monte Carlo samples per count (outside CI; the last run, four counts four
+# jobs at a time, spent 79 minutes in Monte Carlo runs, as doc/gain_cell.rst records)
 gain-cell:
 	$(PYTHON) benches/gain_cell_study.py --samples 300 --jobs 3
 
-# Split the gain cell's HD2 and Z offset sigma by device group, 40 samples a group (outside CI, about 30 min on three cores)
+# Split the gain cell's HD2 and Z offset sigma by device group, 40 samples a group (outside CI; the last run took
+# 83 minutes on four jobs while other runs shared the machine)
 mismatch-groups:
 	$(PYTHON) benches/mismatch_groups.py --samples 40 --jobs 3
 

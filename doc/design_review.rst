@@ -8,9 +8,10 @@ fix now in the plan and the test or run that covers it.
 
 Many of those tests belong to parts that are not built yet. The project now contains
 the library core, the primitives (guard rings, hbt_quad, the hv MOS arrays, the
-rppd and cap_cmim arrays, each DRC and LVS clean through ``signoff run``), the
-project's own layout checks, and the ECCII as a schematic: eccii and eccii_minus
-(``sanlyx.blocks.eccii``) on the 96-unit gain_quad, with benches k, eccii_ac,
+rppd and cap_cmim arrays, and the ECCII's 96-unit gain_quad, each DRC and LVS
+clean through ``signoff run``), the project's own layout checks, the hand analysis
+and the ideal-ECCII reference netlist, and the ECCII as a schematic: eccii and
+eccii_minus (``sanlyx.blocks.eccii``) on gain_quad, with benches k, eccii_ac,
 eccii_range, eccii_hd2, eccii_op, eccii_off and cascode_loops judged by ``signoff run``
 at all five corners and, for k and HD2, over 30 fixed-seed Monte Carlo samples at tt.
 The ECCII's figures below come from ``signoff run signoff/sanlyx.toml`` on
@@ -51,9 +52,14 @@ Findings fixed in the plan
      - Each quad device is built from 12 separate instances (worst of 30 samples
        0.994). The k budget is 0.5 % systematic and 0.67 % sigma.
      - Partly covered. On the schematic with 96 units per quad device, bench k
-       gives k over nominal from 0.9933 to 1.0061 over five corners, I_B / I_A = 0.5,
+       gives k over nominal from 0.9960 to 1.0032 over five corners, I_B / I_A = 0.5,
        1 and 2 and ydc = -0.8, 0 and 0.8 V, and the worst of 30 samples at tt is
-       0.9734 (limits 0.97 and 1.03). The rows on the extracted ECCII are open until
+       0.9732 (limits 0.97 and 1.03; signoff run, 2026-12-25). Magic gives the
+       quad's wires no resistance, so its emitter tracks enter the budget by
+       hand calculation from the drawn layout (sanlyx.analysis.track_resistance,
+       checked against a second simulation within 0.01 %): with 4 µm Metal4
+       spines they add at most 0.24 % at k = 2 and −40 °C, where the first
+       0.38 µm spines added 1.8 %. The rows on the extracted ECCII are open until
        its layout exists.
    * - R3
      - Bench k held X at VCM. In the biquad the output devices' drains follow X
@@ -90,7 +96,11 @@ Findings fixed in the plan
      - Serious
      - The symbolic model and the ideal netlist use the effective capacitance of
        the transistor netlist. The study also reports the marks at 42 pF.
-     - Open until the agreement study exists.
+     - Partly covered. The symbolic model and the ideal netlist take the
+       capacitance as a parameter, and ``make agreement`` (in CI) runs both at
+       44.0 pF and 42 pF in modes 1 to 7 and at k_a0 and k_b0 of 0.5 to 2: the
+       largest differences are 0.0024 % on Q, under 0.0001 % on f0 and
+       0.0002 dB on gain (doc/agreement.rst, 2026-12-25). The transistor column is open until the biquad exists.
    * - R6
      - Excess phase raises Q by about (3 k_b0 − 1) f0 / f_u. A 10 MHz follower gives
        Q = 1.53 instead of 1.41 in mode 4, and a second pole in the output mirrors
@@ -109,9 +119,16 @@ Findings fixed in the plan
        reads tau into 12.5 kΩ as well: C_x is 1.35 to 1.61 pF and tau0 is 19.0 to
        27.9 ns (the Z mirrors' larger gates raised tau0 from about 8 ns). Every
        ECCII of the biquad but the first drives 25 kΩ from X, so its copied C_x
-       gives about 37 ns of lead against tau0 and the follower's lag; the lead
-       resistors are to be sized from these figures in the hand analysis. The
-       agreement study over modes 1 to 7 is open.
+       gives about 37 ns of lead against tau0 and the follower's lag. The hand
+       analysis (doc/hand_analysis.rst) derives the cancelling leads as 2 tau / C1
+       and tau / C2 for every k, R and C, and without them f0 moves by tau / (R C)
+       and Q by (3 k_b0 − 1) tau / (R C): at tt −1.36 % on f0 and −6.79 % on Q in
+       mode 4. Because tau is negative, the cancelling leads come out negative
+       (−679 and −339 Ω at tt with 44.0 pF) and can't be fitted, so the fix in
+       this finding does not apply to the cell as designed; the lead has to be
+       removed at its cause (the copied C_x, or a lag added to each X branch) or
+       taken into the Q budget. The agreement study against the transistor
+       netlist is open until the biquad exists.
    * - R7
      - The bias pins alone took 125 µA per ECCII (I_A 50 µA, I_B 50 µA, IF 25 µA).
        Turning a sourced I_B into the tail's sink cost another 50 µA, and splitting
@@ -145,7 +162,8 @@ Findings fixed in the plan
        rows eccii_z_offset_mc and eccii_minus_z_offset_mc, about 360 s of
        simulation more, or about 3 minutes on two cores, and the pinned run was
        not repeated with them. The whole run with them took 13 min 46 s on
-       eight cores on 2026-12-25. An earlier clean-clone ``.ci/run`` pinned to
+       eight cores on 2026-12-25, and 15 min 38 s with the fault
+       gain_quad_ratio, whose 45 points of k_error took 182 s on eight jobs. An earlier clean-clone ``.ci/run`` pinned to
        two cores took 56 minutes at commit 030241c (2026-12-24); by the times
        of its runs' files bench k took 37 of about 97 simulation minutes,
        eccii_range 24, eccii_hd2 14 and eccii_off 11. The biquad's benches
@@ -158,7 +176,11 @@ Findings fixed in the plan
      - lp_ac takes f0 where the phase has turned 90° from its DC value, over a sweep
        of 1 kHz to 100 MHz. The expected faulted f0 (about 1.5 MHz) is recorded with
        the fault.
-     - Open until lp_ac and the fault entry cmim_open_f0 exist on the biquad.
+     - Partly covered. ``sanlyx.analysis.fit`` takes the LP f0 where the phase has
+       turned 90° from its DC value, and its test reads the C1-open response with
+       poles at 152 kHz and 16 MHz as 1.56 MHz, outside the window, while a sweep
+       that never turns 90° fails. lp_ac and the fault entry cmim_open_f0 are open
+       until the biquad exists.
    * - R10
      - With the quad's own ring removed, the quad still sits inside the outer rings
        of the ECCII and the biquad, so a check that accepts any enclosing ring
@@ -203,10 +225,11 @@ Findings fixed in the plan
        of D with 6 units, fed a copy of D's collector current so that it runs at
        D's current density and near D's collector-emitter voltage, now supplies
        its base current 16 times over into IA2. Bench eccii_op reads at most
-       0.084 µA (fast_hot, I_B / I_A = 2; signoff run, 2026-12-25). The
-       gain-cell study's 1.51 µA sigma over 300 samples at 96 units is of the
-       older schematic and has not been run again; it is listed in
-       signoff/pending.
+       0.084 µA (fast_hot, I_B / I_A = 2; signoff run, 2026-12-25). Under
+       mismatch the gain-cell study gives 1.676 µA sigma over 300 samples at 96
+       units (doc/gain_cell.rst), and the project rows on 30 seeds read 1.35 and
+       1.32 µA against 1.1; finding R17 gives the cause and signoff/pending the
+       attempts.
 
 The same review checked the following and found them sound. The node equations,
 the ECCII polarities and the mode codes agree with equation (6) of High-Order
@@ -214,8 +237,9 @@ Current-Mode Tunable Filter Design with the CMOS ECCII and give a stable
 denominator. The corner pairing reaches both RC extremes, rows 2 and 4 close with
 the allowed k errors, and the DC stacks fit at 3.0 V. The faults gain_quad_ratio
 (k falls to 0.885 to 0.891) and follower_short fail the rows they name when worked
-through the plan. The project shows this only once their fault entries are added
-with the ECCII and the biquad.
+through the plan. The fault entry gain_quad_ratio now runs on the ECCII's
+schematic, where bench k reads 0.8896 at tt with Y at VCM and every point of
+k_error fails; follower_short waits for the biquad.
 
 Cases from a second reading
 ---------------------------
@@ -380,8 +404,10 @@ offset, supply and THD were found sound.
        rows eccii_z_offset_mc and eccii_minus_z_offset_mc hold the offset to
        1.1 µA over 30 seeds of bench eccii_op and read 1.35 and 1.32 µA
        (signoff run, 2026-12-25). The split by
-       device group (doc/mismatch_groups.rst) names the copies of the output
-       devices, the output devices and the diode sink. Three attempts at the
+       device group over 40 seeds (doc/mismatch_groups.rst) gives the Z offset
+       sigma as 0.99 µA from the quad, 1.02 µA from the copies of the output
+       devices, 0.57 µA from the output devices, 0.41 µA from the 1:2 output
+       mirrors and 0.33 µA from the diode sink. Three attempts at the
        copies and the count are recorded in signoff/pending under
        eccii_hd2_mc/schematic. Larger copies cost the follower its phase margin,
        and 128 units cost about twice the transient time. The FFT script is

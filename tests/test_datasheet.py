@@ -259,3 +259,32 @@ def test_cases_are_rebuilt_byte_for_byte(tmp_path):
         assert path.read_bytes() == committed.read_bytes(), f"{committed} differs from the rebuilt case"
     committed = {path.relative_to(FOLDER) for path in FOLDER.rglob("*") if path.is_file()}
     assert committed == {path.relative_to(tmp_path / "datasheet") for path in written}
+
+
+# Reading a written page back
+
+def test_a_written_page_reads_back(tmp_path):
+    text = page("good", tmp_path)
+    path = tmp_path / "page.rst"
+    path.write_text(text)
+    lines = datasheet.read_page(path, "k_error")
+    print(lines)
+    assert {"corner": "tt", "kratio": "1", "ydc": "0", "least": "0.996432", "greatest": "0.996432",
+            "values": "1"} in lines
+    assert datasheet.read_page(path, "k_sigma_mc") == [
+        {"corner": "tt", "kratio": "1", "ydc": "0", "sigma": "0.0017", "values": "sigma of 3 samples"}]
+
+
+def test_reading_a_missing_row_a_short_line_or_no_file_fails(tmp_path):
+    text = page("good", tmp_path)
+    path = tmp_path / "page.rst"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match="no section for row k_old"):
+        datasheet.read_page(path, "k_old")
+    start = text.index("Row k_error\n")
+    cut = text.index("     - 0.996432\n", start)
+    path.write_text(text[:cut] + text[cut + len("     - 0.996432\n"):])
+    with pytest.raises(datasheet.DatasheetError, match="wrong length"):
+        datasheet.read_page(path, "k_error")
+    with pytest.raises(datasheet.DatasheetError, match="no such file"):
+        datasheet.read_page(tmp_path / "none.rst", "k_error")

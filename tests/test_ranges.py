@@ -38,7 +38,8 @@ def test_value_just_past_the_range_is_refused(generator, field, value):
         generator(**{field: value})
 
 
-# MosArray, ResArray and CapArray tie fields together, so their own tests accept the range ends;
+# MosArray, ResArray and CapArray tie fields together, so their own tests accept the range ends (HbtQuad ties
+# spine_width to units);
 # the polarity of Eccii is a choice of +1 or -1, tested in test_eccii
 @pytest.mark.parametrize("generator", [GuardRing, HbtQuad])
 def test_range_ends_are_accepted(generator):
@@ -48,6 +49,10 @@ def test_range_ends_are_accepted(generator):
                 continue
             if generator is HbtQuad and name == "units":
                 value = int(value)
+            # The widest spines fit only across a large array
+            if generator is HbtQuad and name == "spine_width":
+                generator(units=256, spine_width=value)
+                continue
             generator(**{name: value})
 
 

@@ -411,6 +411,31 @@ def table(title: str, header: Sequence[str], body: Sequence[Sequence[str]]) -> l
     return text + [""]
 
 
+def read_page(path: Path, row: str) -> list[dict[str, str]]:
+    """The list-table under one row's heading of a written datasheet, one dict a line, keyed by the header."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    title = f"Row {escape(row)}"
+    try:
+        start = next(index for index, line in enumerate(lines[:-1])
+                     if line == title and lines[index + 1] == "^" * len(title))
+    except StopIteration:
+        raise DatasheetError(f"{path}: no section for row {row}") from None
+    cells: list[list[str]] = []
+    for line in lines[start + 2:]:
+        if line.startswith("Row ") or line.startswith("Bench "):
+            break
+        if line.startswith("   * - "):
+            cells.append([line[7:]])
+        elif line.startswith("     - ") and cells:
+            cells[-1].append(line[7:])
+    if len(cells) < 2 or any(len(found) != len(cells[0]) for found in cells):
+        raise DatasheetError(f"{path}: row {row} has no table or a line of the wrong length")
+    return [dict(zip(cells[0], found)) for found in cells[1:]]
+
+
 def heading(text: str, mark: str) -> list[str]:
     return [text, mark * len(text), ""]
 

@@ -16,8 +16,9 @@ def cells() -> dict[str, Generator]:
         HbtQuad(name="hbt_quad", units=12),
         # Each unit of the ECCII's quad dissipates under 3 uW, about 30 mK through the kit's 11 kK/W, while
         # the thermal nodes of its instances (484 at 96 units) stalled the DC solution for minutes; so they
-        # are left out
-        HbtQuad(name="gain_quad", units=eccii.GAIN_QUAD_UNITS, self_heating=False),
+        # are left out. At the narrowest spines, 0.38 um, the emitter tracks came to about 12 ohm a device and
+        # k at k = 2 to 1.5 % low at -40 C; at 4 um they come to 1.5 ohm and 0.19 % (sanlyx.analysis.track_resistance)
+        HbtQuad(name="gain_quad", units=eccii.GAIN_QUAD_UNITS, self_heating=False, spine_width=4.0),
         *mos_array.cells(),
         res_array.cells(),
         cap_array.cells(),

@@ -33,8 +33,12 @@ TRACK_TOP = 2.985
 CHANNEL_X = {"C": -1.60, "B": 1.60, "E": 0.0}
 TERMINAL_Y = {"C": 1.13, "B": -1.14, "E": 0.0}
 
+# Metal4 spines: the narrowest width and pitch, the space between wider ones, and the Via3 row onto each track
 SPINE_WIDTH = 0.38
 SPINE_PITCH = 2.0
+SPINE_SPACE = 0.62
+VIA_PITCH = 0.41
+VIA_MARGIN = 0.10
 PIN_LENGTH = 2.0
 
 
@@ -68,14 +72,34 @@ class HbtQuad(Generator):
     self_heating: bool = True
     ring_width: Micron = length(0.5, 0.3, 5.0)
     ring_clearance: Micron = length(0.4, 0.4, 10.0)
+    # The spines carry each device's whole current, so their resistance adds to the emitters' and moves k
+    # away from its value at k = 1 (sanlyx.analysis.track_resistance); below 10 um, where Metal4 needs slots
+    spine_width: Micron = length(SPINE_WIDTH, SPINE_WIDTH, 9.0)
 
     def validate(self) -> None:
         if not isinstance(self.self_heating, bool):
             raise ValueError(f"self_heating = {self.self_heating!r} is outside its range, True or False")
+        band = (len(TRACKS) - 1) * self.spine_pitch + self.spine_width
+        _, columns = self.grid
+        outer = (columns + 1) * PITCH_X + PSD_RIGHT - PSD_LEFT + 2 * (self.ring_clearance + self.ring_width)
+        if band > outer + 1e-9:
+            raise ValueError(f"spine_width = {self.spine_width!r} is outside its range: the {len(TRACKS)} spines "
+                             f"take {band:.2f} um, wider than the cell ({outer:.2f} um)")
         active = self.emitter_ratio_a * self.units
         if abs(active - round(active)) > 1e-9 or round(active) % 2 or round(active) < 2:
             raise ValueError(f"emitter_ratio_a = {self.emitter_ratio_a!r} is outside its range: "
                              f"emitter_ratio_a times units ({self.units}) must be an even count from 2 to {self.units}")
+
+    @property
+    def spine_pitch(self) -> float:
+        return round(max(SPINE_PITCH, self.spine_width + SPINE_SPACE), 3)
+
+    @property
+    def spine_vias(self) -> tuple[float, ...]:
+        """x of each Via3 from a spine onto a track, relative to the spine's centre."""
+        size = kit.RULES["Vn.a"]
+        count = max(1, math.floor((self.spine_width - 2 * VIA_MARGIN - size) / VIA_PITCH + 1e-9) + 1)
+        return tuple(round((index - (count - 1) / 2) * VIA_PITCH, 3) for index in range(count))
 
     @property
     def active_a(self) -> int:
@@ -166,14 +190,16 @@ class HbtQuad(Generator):
 
         # Metal4 spines, one a net, over the middle of the array
         centre = last_x / 2
-        spines = {net: round(centre + (index - (len(TRACKS) - 1) / 2) * SPINE_PITCH, 3)
+        spines = {net: round(centre + (index - (len(TRACKS) - 1) / 2) * self.spine_pitch, 3)
                   for index, net in enumerate(self.port_names)}
         bottom = PSD_BOTTOM
+        half = self.spine_width / 2
         for net, x in spines.items():
-            rect(cell, "Metal4", x - SPINE_WIDTH / 2, bottom, x + SPINE_WIDTH / 2, top - PIN_LENGTH)
-            pin(cell, "Metal4", net, x - SPINE_WIDTH / 2, top - PIN_LENGTH, x + SPINE_WIDTH / 2, top)
+            rect(cell, "Metal4", x - half, bottom, x + half, top - PIN_LENGTH)
+            pin(cell, "Metal4", net, x - half, top - PIN_LENGTH, x + half, top)
             for row in range(rows + 2):
-                via(cell, "Metal3", x, row * PITCH_Y + track_y(net))
+                for shift in self.spine_vias:
+                    via(cell, "Metal3", x + shift, row * PITCH_Y + track_y(net))
 
         # Tie the VSS spine to the ring
         ring_y = (inner.top * dbu) + self.ring_width / 2

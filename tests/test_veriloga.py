@@ -1,0 +1,138 @@
+"""Behavioural ECCII against the transistor schematic"""
+
+import cmath
+import concurrent.futures
+import importlib.util
+import math
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+from sanlyx import datasheet, ngspice
+from sanlyx.analysis import k_bench
+
+SOURCE = ROOT / "veriloga" / "eccii.va"
+PAGE = ROOT / "doc" / "eccii.rst"
+CELLS = ("hv_npair", "hv_ppair", "gain_quad", "eccii")
+
+
+def load_script():
+    spec = importlib.util.spec_from_file_location("make_eccii", ROOT / "veriloga" / "make_eccii.py")
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[spec.name] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+script = load_script()
+
+
+@pytest.fixture(scope="module")
+def osdi(tmp_path_factory):
+    if shutil.which("openvaf") is None:
+        pytest.fail("openvaf is not on PATH")
+    target = tmp_path_factory.mktemp("osdi") / "eccii.osdi"
+    subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], check=True, capture_output=True, timeout=120)
+    return target
+
+
+def wrapper(osdi_path):
+    cells = "\n".join([".model eccii_model eccii_va polarity=1",
+                       ".subckt eccii y x z ia1 ia2 ib if vdd vss",
+                       "n1 y x z ia1 ia2 ib if vdd vss eccii_model",
+                       ".ends eccii"])
+    return cells, [".control", f"pre_osdi {osdi_path}", ".endc"]
+
+
+def test_committed_model_is_what_the_script_writes():
+    found = script.parameters(PAGE)
+    assert SOURCE.read_text() == script.TEMPLATE.format(**found)
+
+
+def test_parameters_come_from_the_tt_lines():
+    found = script.parameters(PAGE)
+    print(found)
+    assert found["r_x"] == pytest.approx(float(datasheet.read_page(PAGE, "eccii_r_x")[0]["greatest (ohm)"]))
+    assert found["tau0"] == pytest.approx(22.0391e-9, rel=1e-3)
+    assert found["i_qk"] == pytest.approx((415.955e-6 - 159.921e-6) / 2, rel=1e-4)
+
+
+def test_a_missing_row_fails(tmp_path):
+    page = tmp_path / "eccii.rst"
+    page.write_text(PAGE.read_text().replace("Row eccii_c_x\n", "Row eccii_cx\n"))
+    with pytest.raises(ValueError, match="eccii_c_x"):
+        script.parameters(page)
+
+
+def test_k_follows_the_transistor_schematic(tmp_path, osdi):
+    transistor = "\n".join((ROOT / "cells" / f"{name}.spice").read_text() for name in CELLS)
+    cells, preamble = wrapper(osdi)
+    ratios = (0.5, 1.0, 2.0)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        plain = dict(zip(ratios, pool.map(lambda kratio: k_bench.simulated_k(
+            tmp_path / f"transistor_{kratio:g}", transistor, kratio), ratios)))
+    for kratio in ratios:
+        behavioural = k_bench.simulated_k(tmp_path / f"va_{kratio:g}", cells, kratio, preamble=preamble)
+        print(f"kratio {kratio:g}: k {behavioural:.6f} behavioural, {plain[kratio]:.6f} transistor")
+        assert behavioural == pytest.approx(plain[kratio], rel=5e-3)
+
+
+AC_DECK = """* behavioural ECCII, r_x and tau at tt
+.control
+pre_osdi {osdi}
+.endc
+.model eccii_model eccii_va polarity=1
+vdd vdd 0 3.3
+vcm vcm 0 1.65
+iia1 vdd ia1 25u
+iia2 vdd ia2 25u
+iif vdd if 25u
+iib ib 0 50u
+* tau: Y driven, X into 25 kOhm, Z into a 0 V sense
+n1 y x z ia1 ia2 ib if vdd 0 eccii_model
+vy y vcm dc 0 ac 1
+rx x xs 25k
+vsx xs vcm 0
+vsz z zs 0
+vzs zs vcm 0
+* r_x: 1 A of AC into X, Y at VCM
+n2 y2 x2 z2 ia1b ia2b ibb ifb vdd 0 eccii_model
+iia1b vdd ia1b 25u
+iia2b vdd ia2b 25u
+iifb vdd ifb 25u
+iibb ibb 0 50u
+vy2 y2 vcm 0
+ix2 0 x2 dc 0 ac 1
+vz2 z2 vcm 0
+.control
+ac lin 1 150k 150k
+let ratio = i(vsz) / i(vsx)
+print real(ratio) imag(ratio)
+ac dec 20 1k 500k
+let zx = mag(v(x2))
+meas ac r_x max zx from=1k to=500k
+echo "r_x_ohm = $&r_x"
+.endc
+.end
+"""
+
+
+def test_r_x_and_tau_follow_the_transistor_schematic(tmp_path, osdi):
+    deck = tmp_path / "ac.sp"
+    deck.write_text(AC_DECK.format(osdi=osdi))
+    printed = ngspice.run(deck, tmp_path)
+    real = float(re.search(r"real\(ratio\)\s*=\s*(\S+)", printed)[1])
+    imag = float(re.search(r"imag\(ratio\)\s*=\s*(\S+)", printed)[1])
+    r_x = float(re.search(r"r_x_ohm\s*=\s*(\S+)", printed)[1])
+    tau = -cmath.phase(complex(real, imag)) / (2 * math.pi * 150e3)
+    transistor_tau = float(datasheet.read_page(PAGE, "eccii_tau")[0]["least (ns)"]) * 1e-9
+    transistor_r_x = float(datasheet.read_page(PAGE, "eccii_r_x")[0]["greatest (ohm)"])
+    print(f"tau {tau * 1e9:.3f} ns against {transistor_tau * 1e9:.3f}, r_x {r_x:.2f} ohm against {transistor_r_x:.2f}")
+    assert tau == pytest.approx(transistor_tau, rel=0.1)
+    assert r_x == pytest.approx(transistor_r_x, rel=0.1)
+    # i_z / i_x is k = 1 at 150 kHz to within the phase
+    assert abs(complex(real, imag)) == pytest.approx(1.0, rel=0.01)

@@ -11,7 +11,7 @@ The library is proved on the electronically tunable second-order filter of the E
 | sub_ring | `guard_ring.GuardRing` | closed p+ substrate ring tied to VSS, around one npn13G2 | 99 |
 | nwell_ring | `guard_ring.GuardRing` | closed n+ ring in NWell tied to VDD, around one sg13_hv_pmos | 34 |
 | hbt_quad | `hbt_quad.HbtQuad` | npn13G2 devices A to D, 12 separate Nx = 1 units each, common centroid, a ring of dummies and its own substrate ring | 3223 |
-| gain_quad | `hbt_quad.HbtQuad(units=96, self_heating=False)` | the ECCII's translinear quad: 96 units per device in a 20 by 20 grid with its dummy ring and its own substrate ring, 484 npn13G2 instances; 8259 fF of wiring capacitance by signoff's pex | 18170 |
+| gain_quad | `hbt_quad.HbtQuad(units=96, self_heating=False)` | the ECCII's translinear quad: 96 units per device in a 20 by 20 grid with its dummy ring and its own substrate ring, 484 npn13G2 instances and 4 um Metal4 spines; 8758 fF of wiring capacitance by signoff's pex | 18170 |
 | hv_nmirror | `mos_array.MosArray` | cascoded 1:1:1:1 sg13_hv_nmos mirror, 85 um2 of gate per leg, for the bias slices | 1804 |
 | hv_pmirror | `mos_array.MosArray` | the same in sg13_hv_pmos | 1935 |
 | hv_npair | `mos_array.MosArray` | sg13_hv_nmos differential pair, ABBA over BAAB | 365 |
@@ -31,13 +31,21 @@ The ECCII's benches are in benches/ and in signoff/sanlyx.toml, each for both ce
 
 gain_quad and the cascode replica of the ECCII pass `selft=0` to the kit's npn13G2, which takes its thermal node out of the model. No unit of the quad dissipates more than 3 uW (about 30 mK of self-heating), while the thermal nodes of 484 instances made the DC solution take minutes of gmin stepping at some corners. hbt_quad keeps the kit's default.
 
-`make gain-cell` runs the gain-cell study (300 fixed-seed Monte Carlo samples at 24, 48 and 96 units per device, three at a time; its last run, at 24, 48, 96 and 128 units six at a time, spent 52 minutes of wall time in the Monte Carlo runs, as doc/gain_cell.rst records, so it is not part of `make test`); doc/gain_cell.rst holds its table and the count chosen. `make mismatch-groups` runs the same testbench over 40 seeds with the mismatch of one device group at a time and writes doc/mismatch_groups.rst, which shows where the HD2 and Z offset spread comes from.
+`make gain-cell` runs the gain-cell study (300 fixed-seed Monte Carlo samples at 24, 48 and 96 units per device, three at a time; its last run, at 24, 48, 96 and 128 units four at a time while other runs shared the machine, spent 79 minutes of wall time in the Monte Carlo runs, as doc/gain_cell.rst records, so it is not part of `make test`); doc/gain_cell.rst holds its table and the count chosen. `make mismatch-groups` runs the same testbench over 40 seeds with the mismatch of one device group at a time and writes doc/mismatch_groups.rst, which shows where the HD2 and Z offset spread comes from; its last run, four jobs at a time while other runs shared the machine, took 83 minutes.
 
-Everything else of the specification (the ECCII's layout, the bias block, the biquad and the studies) is not built yet. Each such part is a row of `signoff/pending`, which CI prints.
+Everything else of the specification (the ECCII's layout, the bias block, the biquad and its benches) is not built yet. Each such part is a row of `signoff/pending`, which CI prints.
+
+## Hand analysis and the reference model
+
+`sanlyx.analysis.symbolic` writes the element equations of the ideal ECCII (v_x = v_y, i_y = 0, i_z = s k i_x), of the resistors and of the capacitors, wires eight of them as the architecture's biquad table gives, and solves the nodal equations with sympy for any k, R and C. It returns the current gain to IOUT and the transfer function to each node. Before it gives any f0, Q or gain, it recomputes f0 and Q from the derived denominator at k = 1 with equal R and C and refuses to go on unless they equal 1 / (2 pi R C) and 1 within 1e-9. The same module holds the delay study: each ECCII's i_z delayed by tau (as exp(-s tau) and as a pole at 1 / tau), the first-order shifts of f0 and Q, and the lead resistors in series with C1 and C2 that cancel them. `make hand-analysis` writes doc/hand_analysis.rst from it, with the delay table at the tau of each corner taken from doc/eccii.rst. The measured tau is negative, a phase lead, so the cancelling lead resistors come out negative and the page says so.
+
+models/eccii_ideal.spice is the ideal ECCII of controlled sources, and benches/ideal_biquad.spice the biquad built from it with ideal R and C. They are a reference only and never part of a signed-off cell. `sanlyx.analysis.fit` reads an AC sweep that ngspice wrote with `wrdata` and gives f0, Q and gain: for LP f0 where the phase has turned 90 degrees from its DC value, for BP f0 at the phase crossing of the peak and Q from the -3 dB points, and for HP f0 where the phase is 90 degrees from its value at the top. `make agreement`, which `make test` runs, compares the symbolic model with the ideal netlist in modes 1 to 7 and with k_a0 and k_b0 at 0.5, 1, 1.5 and 2, at 44.0 pF and 42 pF, against 0.5 % on f0, 1 % on Q and 0.05 dB on gain, and writes doc/agreement.rst. The transistor netlist's column comes with the biquad.
+
+veriloga/eccii.va is a behavioural ECCII for OpenVAF, written by veriloga/make_eccii.py from the tt figures of doc/eccii.rst: k = I_B / (I_A1 + I_A2) from the bias pins, r_x, r_z, the Y-X offset, the capacitance at X whose current the copies pass to Z, and tau0 as one pole. `make` compiles it into build/eccii.osdi, which is not committed, and tests/test_veriloga.py holds it against the transistor schematic at tt.
 
 ## Set-up
 
-You need the machine's tools on `PATH` (KLayout, Magic, Netgen, ngspice and `signoff`) and `PDK_ROOT` pointing at the folder that holds ihp-sg13g2. Install the package and its Python dependencies (klayout, numpy, sympy, pytest) with
+You need the machine's tools on `PATH` (KLayout, Magic, Netgen, ngspice, OpenVAF and `signoff`) and `PDK_ROOT` pointing at the folder that holds ihp-sg13g2. Install the package and its Python dependencies (klayout, numpy, sympy, pytest) with
 
     python3 -m pip install -e .
 
@@ -75,7 +83,9 @@ The units of each device are placed in pairs mirrored through the array centre, 
 | CD, BD, ED | device D |
 | VSS | substrate, the guard ring and every dummy terminal |
 
-Ports are on Metal4 spines at the top edge. Each row of units has one Metal3 track for each net, and each unit reaches its tracks through Metal2. `emitter_ratio_a` sets the emitter count of device A against the others (1 by default). The units of A that it leaves out stay in the array as dummies, so the centroid does not move.
+Ports are on Metal4 spines at the top edge. Each row of units has one Metal3 track for each net, and each unit reaches its tracks through Metal2. `emitter_ratio_a` sets the emitter count of device A against the others (1 by default). The units of A that it leaves out stay in the array as dummies, so the centroid does not move. `spine_width` widens the spines (0.38 um by default, with one Via3 onto each track, and a row of vias at 0.41 um pitch when wider).
+
+The spines and tracks carry each device's whole emitter current, and their resistance adds to the emitters in the translinear loop. Equal resistances cancel at k = 1, where the four devices carry equal currents, but not at k = 0.5 or 2. Magic's extraction gives the wires of a cell of npn13G2 no resistance, so `python3 -m sanlyx.analysis.track_resistance` works the emitter networks out from the widths and lengths that the generator draws, at the typical and high-end sheet and via resistances of the kit's Magic extraction rules, and gives k / k_0 = (1 + I_d R_d / V_T) / (1 + I_o R_o / V_T), with I_d = 25 uA in each diode and I_o = k x 25 uA in each output device. With `--simulate FOLDER` it also runs bench k at tt with the networks drawn into gain_quad as resistors. gain_quad has 4 um spines, which bring the emitter tracks to 1.40 to 1.53 ohm a device (typical) and k at k = 2 to 0.15 % low at 27 C and 0.24 % low at -40 C with the high-end values; the 0.38 um spines came to about 12 ohm and 1.5 % at -40 C. At k = 2 and tt the second simulation read -0.143 % against -0.147 % calculated, and at k = 0.5 +0.065 % against +0.067 % (2026-12-25).
 
 ### Guard rings
 
@@ -128,9 +138,11 @@ Like the kit's deck, LU.b counts any p+ Activ outside NWell as a tie, contacted 
 | path | contents |
 |---|---|
 | src/sanlyx/ | the package: units, kit access, writers, primitives, blocks, checks and analysis scripts |
-| benches/ | ngspice decks in signoff's format |
+| benches/ | ngspice decks in signoff's format, the ideal biquad, and the study scripts (gain cell, mismatch groups, agreement, hand analysis) |
+| models/ | the ideal ECCII of controlled sources, a reference only |
+| veriloga/ | the behavioural ECCII and the script that writes it from the datasheet |
 | cells/, lef/ | generated SPICE subcircuits and LEF abstracts, committed |
 | signoff/ | the signoff configuration, the locked limits copied from the project's lock, and `pending` |
 | tests/ | pytest tests, with inputs written here in tests/cases/ and the fault patches in tests/faults/ |
-| doc/ | the design review, the gain-cell study, the mismatch split by device group and the ECCII datasheet |
+| doc/ | the design review, the gain-cell study, the mismatch split by device group, the ECCII datasheet, the hand analysis and the agreement table |
 | build/ | everything generated, never committed |
