@@ -126,12 +126,19 @@ def render(taus: dict[str, dict[str, float]]) -> str:
              "integrating capacitor a series lead resistor to VCM. To first order in f0 tau the poles move "
              "back onto the undelayed ones for every k, R and C when", ""]
     text += block([f"R_L1 = {sympy.sstr(leads['C1'])}  (at node 2)", f"R_L2 = {sympy.sstr(leads['C2'])}  (at node 3)"])
+    leading = [corner for corner in CORNERS if taus["ECCII+"][corner] < 0]
+    if len(leading) == len(CORNERS):
+        sign = ("It is negative at every corner, a phase lead, because the copies pass the current of the "
+                "capacitance at X to Z, so the lead resistors that cancel it come out negative and can't be fitted.")
+    elif leading:
+        sign = (f"It is negative, a phase lead, at {', '.join(leading)}, where the cancelling lead resistors come "
+                "out negative and can't be fitted, and positive elsewhere.")
+    else:
+        sign = "It is positive at every corner, a lag, which the lead resistors in the table cancel."
     text += ["Without the leads, f0 moves by tau / (R C) and Q by (3 k_b0 - 1) tau / (R C) at equal R and C "
              "(k at 1 elsewhere), the same for both forms of the delay. The tau of the ECCII datasheet is "
-             "minus the phase of i_z / i_x at 150 kHz over 2 pi f with X into 25 kOhm. It is negative at every "
-             "corner, a phase lead, because the copies pass the current of the capacitance at X to Z, so the "
-             "lead resistors that cancel it come out negative and can't be fitted. The table gives the "
-             f"first-order shifts in percent for the ECCII+ tau (the ECCII- tau differs from it by at most "
+             f"minus the phase of i_z / i_x at 150 kHz over 2 pi f with X into 25 kOhm. {sign} The table gives "
+             f"the first-order shifts in percent for the ECCII+ tau (the ECCII- tau differs from it by at most "
              f"{spread * 1e9:.3f} ns), without leads and with the derived ones.", ""]
     header = ["corner", "tau (ns)", "R_L1 (ohm)", "R_L2 (ohm)"]
     modes = list(symbolic.MODES)

@@ -92,3 +92,11 @@ def test_committed_page_is_what_the_script_writes():
     taus = script.datasheet_tau(ROOT / "doc" / "eccii.rst")
     assert (ROOT / "doc" / "hand_analysis.rst").read_text() == script.render(taus)
 
+
+
+@pytest.mark.parametrize("signs, words", [((1, 1, 1, 1, 1), "positive at every corner"),
+                                          ((-1, 1, 1, 1, -1), "phase lead, at tt, fast_hot")])
+def test_page_words_the_sign_of_tau_from_the_figures(signs, words):
+    values = {corner: sign * 10e-9 for corner, sign in zip(script.CORNERS, signs)}
+    text = script.render({"ECCII+": values, "ECCII-": values})
+    assert words in text
