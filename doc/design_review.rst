@@ -155,19 +155,19 @@ Findings fixed in the plan
        at the ECCII and biquad steps. Envelope transients are short and start near
        steady state. Each fault rebuilds only the cell it touches, and the
        agreement study reuses the extraction from signoff.
-     - Within the target by the last pinned run, with the biquad still to come.
-       ``taskset -c 0,1 signoff run signoff/sanlyx.toml`` took 2726 s (45.4
-       minutes, the spec check 2710 s) at commit 6f165b7 on 2026-12-25, while
-       the gain-cell study held the other six cores. That run came before the
-       rows eccii_z_offset_mc and eccii_minus_z_offset_mc, about 360 s of
-       simulation more, or about 3 minutes on two cores, and the pinned run was
-       not repeated with them. The whole run with them took 13 min 46 s on
-       eight cores on 2026-12-25, and 15 min 38 s with the fault
-       gain_quad_ratio, whose 45 points of k_error took 182 s on eight jobs. An earlier clean-clone ``.ci/run`` pinned to
-       two cores took 56 minutes at commit 030241c (2026-12-24); by the times
-       of its runs' files bench k took 37 of about 97 simulation minutes,
-       eccii_range 24, eccii_hd2 14 and eccii_off 11. The biquad's benches
-       must fit in what is left, and the time is measured again at step 8.
+     - Not met. ``taskset -c 0,1 signoff run signoff/sanlyx.toml`` took 3833 s
+       (63.9 minutes) at commit 59d86bc on 2026-12-25 with the rest of the
+       machine idle: the spec check 3383 s and the faults 448 s, most of it the
+       45 points of k_error that the fault gain_quad_ratio runs. That is past
+       the 60 minute limit before any biquad bench. Of about 100 simulation
+       minutes in the spec check, benches k and k_minus took 34, eccii_range
+       21, eccii_hd2 16, eccii_op 13 (half of it the Z offset samples),
+       eccii_off 11 and eccii_ac 6. The same run at commit 6f165b7, before the
+       Z offset samples and the fault, took 2726 s while the gain-cell study
+       held the other six cores, and the whole run takes 15 min 38 s on eight
+       cores. The next cuts keep every corner, row and sample: the Z offset
+       samples read from bench k's runs at k = 1, and eccii_range's and
+       eccii_off's sweeps in fewer points. signoff/pending lists the miss.
    * - R9
      - With C1 open, the LP response has one pole near 152 kHz and one near 16 MHz.
        An f0 taken from the magnitude (−3 dB near 153 kHz) lands inside the window,
