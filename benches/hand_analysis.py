@@ -27,8 +27,6 @@ def log(message: str) -> None:
 
 def datasheet_tau(path: Path) -> dict[str, dict[str, float]]:
     """tau in seconds per corner of both polarities, from the list-tables of the datasheet."""
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing")
     found: dict[str, dict[str, float]] = {}
     for polarity, row in TAU_ROWS.items():
         values = {}
@@ -90,22 +88,29 @@ def render(taus: dict[str, dict[str, float]]) -> str:
     text += ["With k1 = k2 = k3 = 1 this is the sum of the three outputs of equation (6) of High-Order "
              "Current-Mode Tunable Filter Design with the CMOS ECCII (section 3), as equation (7) gives it; "
              "tests/test_symbolic.py checks the identity. Each output is selected by its own coefficient:", ""]
-    text += block([f"HP: k4 * R1 * k1 * s**2 / (R4 * D(s))",
-                   f"BP: k5 * R1 * k1 * k2 * s / (R6 * R2 * C1 * D(s))",
-                   f"LP: k6 * R1 * k1 * k2 * k3 / (R8 * R2 * R3 * C1 * C2 * D(s))"])
+    outputs = {"HP": 3, "BP": 4, "LP": 5}
+    selected = {kind: -solution.output.subs({k[other]: 0 for other in outputs.values() if other != index})
+                for kind, index in outputs.items()}
+    text += block([f"{kind}: {sympy.sstr(sympy.factor(sympy.cancel(expression * d.as_expr())))} / D(s)"
+                   for kind, expression in selected.items()])
     text += ["The node voltages over I_in are", ""]
     text += block([f"V{node[1]} / I_in = {sympy.sstr(expression)}" for node, expression in solution.nodes.items()])
 
     # Give f0, Q and gain in closed form
     omega, q = symbolic.second_order(d)
     equal = {symbol: sympy.Symbol("R" if name.startswith("R") else "C", positive=True) for name, symbol in e.items()}
+    omega_equal = sympy.simplify(omega.subs(equal))
+    gains = {"LP": sympy.simplify(selected["LP"].subs(equal).subs(s, 0)),
+             "BP": sympy.simplify(selected["BP"].subs(equal).subs(s, sympy.I * omega_equal)),
+             "HP": sympy.simplify(sympy.limit(selected["HP"].subs(equal), s, sympy.oo))}
     text += ["f0, Q and gain", "--------------", "",
              "From D(s) = s**2 + (omega_0 / Q) s + omega_0**2, and with every R and every C equal:", ""]
     text += block([f"omega_0 = {sympy.sstr(omega)}",
                    f"Q = {sympy.sstr(sympy.simplify(q))}",
-                   f"equal R and C: omega_0 = {sympy.sstr(sympy.simplify(omega.subs(equal)))}, "
+                   f"equal R and C: omega_0 = {sympy.sstr(omega_equal)}, "
                    f"Q = {sympy.sstr(sympy.simplify(q.subs(equal)))}",
-                   "LP gain at DC = k1 * k6 / k8, BP gain at f0 = k1 * k5 / k7, HP gain at infinity = k1 * k4"])
+                   f"equal R and C: LP gain at DC = {sympy.sstr(gains['LP'])}, BP gain at f0 = "
+                   f"{sympy.sstr(gains['BP'])}, HP gain at infinity = {sympy.sstr(gains['HP'])}"])
     text += [f"At k = 1, R = {R / 1e3:g} kOhm and C = {C * 1e12:.1f} pF the derived denominator gives "
              f"f0 = {f0 / 1e3:.4f} kHz and Q = {quality:.9f}, which equal 1 / (2 pi R C) and 1 within 1e-9; "
              "the module refuses to give a figure otherwise.", ""]

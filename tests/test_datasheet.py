@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import contextlib
-import importlib.util
 import io
 import os
 import subprocess
@@ -12,6 +11,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import load_script
 from sanlyx import datasheet
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,10 +23,7 @@ DATE = "2025-01-01"
 
 
 def load_cases():
-    spec = importlib.util.spec_from_file_location("make_datasheet_cases", CASES / "make_datasheet_cases.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script(CASES / "make_datasheet_cases.py")
 
 
 def call(case: str, out: Path, *options: str) -> tuple[int, str]:

@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import dataclasses
-import importlib.util
 import math
 import os
 import re
@@ -14,6 +13,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import load_script
 from sanlyx.analysis import fft
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,10 +25,7 @@ FIGURE = re.compile(r"(\S+) = (\S+)")
 
 
 def load_cases():
-    spec = importlib.util.spec_from_file_location("make_fft_cases", CASES / "make_fft_cases.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script(CASES / "make_fft_cases.py")
 
 
 def run(file, *options, folder=CASES, fundamental=FREQUENCY, points=POINTS, prefix="hd2"):

@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import importlib.util
 import math
 import os
 import re
@@ -12,7 +11,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, load_script
 from sanlyx.analysis import fft, gain_cell
 
 CASES = ROOT / "tests" / "cases"
@@ -246,11 +245,7 @@ def test_hand_formulas_match_the_quad_part_of_a_sample():
 # The study script's reading of runs and its page
 
 def load_study():
-    spec = importlib.util.spec_from_file_location("gain_cell_study", ROOT / "benches" / "gain_cell_study.py")
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[spec.name] = module
-    spec.loader.exec_module(module)
-    return module
+    return load_script(ROOT / "benches" / "gain_cell_study.py")
 
 
 study = load_study()

@@ -1,26 +1,14 @@
 """Delay study and the hand-analysis page"""
 
-import importlib.util
-import sys
-
 import pytest
 import sympy
 
-from conftest import ROOT
+from conftest import ROOT, load_script
 from sanlyx.analysis import symbolic as sy
 
 R, C = 25e3, 44.0e-12
 
-
-def load_script():
-    spec = importlib.util.spec_from_file_location("hand_analysis", ROOT / "benches" / "hand_analysis.py")
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[spec.name] = module
-    spec.loader.exec_module(module)
-    return module
-
-
-script = load_script()
+script = load_script(ROOT / "benches" / "hand_analysis.py")
 
 
 @pytest.fixture(scope="module", params=list(sy.DELAYS))
@@ -70,7 +58,7 @@ def test_datasheet_tau_is_read_for_both_polarities():
 
 def test_a_missing_datasheet_row_or_corner_fails(tmp_path):
     text = (ROOT / "doc" / "eccii.rst").read_text()
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(ValueError, match="no such file"):
         script.datasheet_tau(tmp_path / "missing.rst")
     broken = tmp_path / "no_row.rst"
     broken.write_text(text.replace("Row eccii_minus_tau\n", "Row eccii_minus_tau_old\n"))

@@ -17,16 +17,20 @@ def array_centre(quad):
     return (columns + 1) * PITCH_X / 2, (rows + 1) * PITCH_Y / 2
 
 
-@pytest.mark.parametrize("units", [2, 4, 6, 10, 12, 16, 32])
-def test_every_device_shares_the_array_centre(units):
-    quad = HbtQuad(units=units)
+def assert_common_centroid(quad):
     placed = quad.placement()
     centre = array_centre(quad)
     for device in DEVICES:
         x, y = centroid(placed, device)
-        print(f"units {units}: {device} centroid ({x:.3f}, {y:.3f}), centre ({centre[0]:.3f}, {centre[1]:.3f})")
+        print(f"{quad.name} at {quad.units} units: {device} centroid ({x:.3f}, {y:.3f}), "
+              f"centre ({centre[0]:.3f}, {centre[1]:.3f})")
         assert abs(x - centre[0]) <= GRID and abs(y - centre[1]) <= GRID
-        assert sum(unit.device == device for unit in placed) == units
+        assert sum(unit.device == device for unit in placed) == quad.units
+
+
+@pytest.mark.parametrize("units", [2, 4, 6, 10, 12, 16, 32])
+def test_every_device_shares_the_array_centre(units):
+    assert_common_centroid(HbtQuad(units=units))
 
 
 @pytest.mark.parametrize("units", [1, 3, 13])
@@ -118,10 +122,4 @@ def test_library_gain_quad_shares_the_centre_at_the_chosen_count():
 
     quad = cells()["gain_quad"]
     assert quad.units == GAIN_QUAD_UNITS == 96
-    placed = quad.placement()
-    centre = array_centre(quad)
-    for device in DEVICES:
-        x, y = centroid(placed, device)
-        print(f"gain_quad: {device} centroid ({x:.3f}, {y:.3f}), centre ({centre[0]:.3f}, {centre[1]:.3f})")
-        assert abs(x - centre[0]) <= GRID and abs(y - centre[1]) <= GRID
-        assert sum(unit.device == device for unit in placed) == GAIN_QUAD_UNITS
+    assert_common_centroid(quad)

@@ -2,21 +2,17 @@
 
 from __future__ import annotations
 
-import importlib.util
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, load_script
 
 CASE = ROOT / "tests" / "cases" / "mismatch_groups.spice"
 
 
 @pytest.fixture(scope="module")
 def groups():
-    spec = importlib.util.spec_from_file_location("mismatch_groups", ROOT / "benches" / "mismatch_groups.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script(ROOT / "benches" / "mismatch_groups.py")
 
 
 def test_every_eccii_instance_falls_in_one_group(groups):

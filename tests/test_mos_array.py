@@ -1,6 +1,5 @@
 """MOS array ranges, patterns and schematics"""
 
-
 import klayout.db as db
 import pytest
 

@@ -1,12 +1,10 @@
 """Statistics of the quad mismatch study"""
 
-import importlib.util
 import math
-import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, load_script
 
 NOMINAL = 0.684804
 SLOPE = 0.0265
@@ -14,11 +12,7 @@ STEP = 1.1
 
 
 def load_study():
-    spec = importlib.util.spec_from_file_location("quad_mismatch", ROOT / "benches" / "quad_mismatch.py")
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[spec.name] = module
-    spec.loader.exec_module(module)
-    return module
+    return load_script(ROOT / "benches" / "quad_mismatch.py")
 
 
 study = load_study()

@@ -1,6 +1,5 @@
 """Rule margin check on drawn cases and on the library"""
 
-import importlib.util
 import math
 import os
 import subprocess
@@ -9,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import load_script
 from sanlyx.checks.rules import RULE_NAMES
 from sanlyx.library import cells
 from sanlyx.writers import gds
@@ -154,10 +154,7 @@ def test_one_missing_file_fails_the_run_but_the_others_are_measured():
 
 
 def test_cases_are_rebuilt_byte_for_byte(tmp_path):
-    spec = importlib.util.spec_from_file_location("make_rules_cases", CASES / "make_rules_cases.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    written = module.main(tmp_path)
+    written = load_script(CASES / "make_rules_cases.py").main(tmp_path)
     for path in written:
         print(f"comparing {path.name}")
         assert path.read_bytes() == (CASES / path.name).read_bytes(), f"{path.name} differs from the committed case"

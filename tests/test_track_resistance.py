@@ -95,9 +95,13 @@ def test_network_follows_the_drawn_layout(quad):
                 assert drawn["Via3"].interacting(probe).count() == 1
 
 
-def test_spines_wider_than_the_array_are_refused():
-    with pytest.raises(ValueError, match="spine_width"):
-        HbtQuad(units=12, spine_width=4.0)
+def test_spines_wider_than_the_cell_are_refused():
+    # At 12 units the cell is 8 x 5.8 + 6.7 + 2 x 0.9 = 54.9 um wide, and 13 spines at a pitch of width + 0.62
+    # take 13 w + 7.44 um, so 3.65 um fits (54.89 um) and one grid step more does not (54.955 um)
+    HbtQuad(units=12, spine_width=3.65)
+    for width in (3.655, 4.0):
+        with pytest.raises(ValueError, match="spine_width"):
+            HbtQuad(units=12, spine_width=width)
     assert len(HbtQuad(units=12).spine_vias) == 1
     assert len(HbtQuad(units=96, spine_width=4.0).spine_vias) == 9
 

@@ -2,16 +2,14 @@
 
 import cmath
 import concurrent.futures
-import importlib.util
 import math
 import re
 import shutil
 import subprocess
-import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, load_script
 from sanlyx import datasheet, ngspice
 from sanlyx.analysis import k_bench
 
@@ -20,15 +18,7 @@ PAGE = ROOT / "doc" / "eccii.rst"
 CELLS = ("hv_npair", "hv_ppair", "gain_quad", "eccii")
 
 
-def load_script():
-    spec = importlib.util.spec_from_file_location("make_eccii", ROOT / "veriloga" / "make_eccii.py")
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[spec.name] = module
-    spec.loader.exec_module(module)
-    return module
-
-
-script = load_script()
+script = load_script(ROOT / "veriloga" / "make_eccii.py")
 
 
 @pytest.fixture(scope="module")

@@ -164,12 +164,6 @@ def monic(expression: sympy.Expr) -> sympy.Poly:
     return sympy.Poly(sympy.expand(poly.as_expr() / poly.LC()), s)
 
 
-def denominator(expression: sympy.Expr) -> sympy.Poly:
-    """The monic denominator in s of a transfer function."""
-    _, below = sympy.fraction(sympy.together(expression))
-    return monic(below)
-
-
 def second_order(poly: sympy.Poly) -> tuple[sympy.Expr, sympy.Expr]:
     """omega_0 and Q of s^2 + a1 s + a0."""
     if poly.degree() != 2:
@@ -280,12 +274,13 @@ _SENSITIVITIES: dict[int, tuple] = {}
 
 
 def sensitivities(solution: Solution) -> tuple:
-    """The undelayed characteristic polynomial and its derivatives, as functions of s, k, R and C."""
+    """Derivatives of the characteristic polynomial at tau = 0 without leads, in s, tau and each lead, as
+    functions of s, k, R and C."""
     key = id(solution)
     if key not in _SENSITIVITIES:
         zero = {tau: 0, **{symbol: 0 for symbol in LEADS.values()}}
         arguments = [s, *gains(), *element_symbols().values()]
-        parts = [solution.characteristic.subs(zero), sympy.diff(solution.characteristic, s).subs(zero)]
+        parts = [sympy.diff(solution.characteristic, s).subs(zero)]
         parts += [sympy.diff(solution.characteristic, symbol).subs(zero) for symbol in (tau, *LEADS.values())]
         _SENSITIVITIES[key] = (solution, [sympy.lambdify(arguments, part, "numpy") for part in parts])
     return _SENSITIVITIES[key][1]
@@ -294,7 +289,7 @@ def sensitivities(solution: Solution) -> tuple:
 def delay_shift(solution: Solution, k_values: Sequence[float], r: float, c: float, delay: float,
                 leads: dict[str, float] | None = None) -> Shift:
     """f0 and Q shifts to first order in f0 tau, from the root's sensitivity to tau and the leads."""
-    base, slope, by_tau, *by_lead = sensitivities(solution)
+    slope, by_tau, *by_lead = sensitivities(solution)
     values = [r if name.startswith("R") else c for name in element_symbols()]
     polynomial = substitute(solution.characteristic, k_values, r, c).subs(
         {tau: 0, **{symbol: 0 for symbol in LEADS.values()}})
