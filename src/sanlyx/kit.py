@@ -3,7 +3,9 @@
 from __future__ import annotations
 
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -93,7 +95,17 @@ def load(kit: str = KIT) -> db.Library:
     for path in (python_dir, python_dir / "pycell4klayout-api" / "source" / "python"):
         if str(path) not in sys.path:
             sys.path.append(str(path))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The kit's library writes each PCell module, preprocessed, to a file of a fixed name in the temporary folder
+    # (via_stack_code_pre.py and the like), runs it and deletes it. Builds that start at the same time, as the
+    # faults' builds in signoff do, then delete each other's files: a fault build failed so with FileNotFoundError.
+    # The import runs with a temporary folder of this process's own.
+    private = tempfile.mkdtemp(prefix="sanlyx-kit-")
+    shared, tempfile.tempdir = tempfile.tempdir, private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
 
     library = db.Library.library_by_name(LIBRARY)
     if library is None:
