@@ -16,7 +16,7 @@ ECCII+ terminal range: DC sweeps of Y and of Z for the terminal_range script
 .param span = 1.4
 .param zdy = 0.125
 .param step = 0.025
-.param substeps = 5
+.param substeps = 1
 
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
@@ -52,6 +52,10 @@ vsz z zs 0
 * itl2 gives a sweep point 200 Newton iterations before ngspice falls back to gmin and source stepping, and
 * the path is walked in steps of step / substeps and written every substeps-th point; with 25 mV steps and
 * the default itl2 of 50, many points needed gmin stepping and some stalled (HBTs with self-heating).
+* substeps is 1 now that the quad and the replica have no thermal node: against a 5 mV walk, no edge or
+* margin moved by more than 0.015 mV at any corner of either cell, and the runs took 11 % less time. A
+* 50 mV grid is too coarse, because it moved the Y/X edges by up to 16 mV. Most of the time goes into
+* the start of each half, where the cold corners need three gmin steppings.
 * rshunt is left out on purpose: 100 pS a node moved the Y/X high edge by 18 mV at slow_hot and 26 mV at tt.
 .option noopiter itl2=200 reltol=1e-5
 .control

@@ -7,6 +7,11 @@ ECCII- current gain: DC slope of i_z over i_x
 * The first five steps span VCM -/+ 0.125 V, so k_shift_pct compares k with its value at VCM.
 * Currents are taken into the terminals, so i_x = -i(vsx) and i_z = -i(vsz); k_over_nominal divides k by
 * kratio and by the polarity.
+* With ydc = 0 the deck also prints z_offset_ua, i_z at i_x = 0 with X loaded and Z at VCM, interpolated
+* linearly between the two of the first six points that bracket i_x = 0 (2 uA apart). The chord misses
+* a curvature a i_x^2 of i_z by a |i_x1 i_x2|, at most a (1 uA)^2. HD2 = a I / 2k at I = 25 uA peak puts
+* a at 125 /A for an HD2 of 0.16 %, so the error is under 0.2 nA, and 3 nA even across the whole
+* VCM -/+ 0.125 V (5 uA either side).
 .param kratio = 1
 .param polarity = -1
 .param ydc = 0
@@ -61,5 +66,28 @@ let shift = 100 * (k / kvcm - 1)
 echo "k = $&k"
 echo "k_over_nominal = $&kn"
 echo "k_shift_pct = $&shift"
+
+* Interpolate i_z to i_x = 0 with Z at VCM
+if yoff = 0
+  let found = 0
+  let j = 0
+  while j < 5
+    let upper = j + 1
+    if found = 0
+      if ix[j] * ix[upper] <= 0
+        if ix[j] <> ix[upper]
+          let z_offset = 1e6 * (iz[j] + (iz[upper] - iz[j]) * ix[j] / (ix[j] - ix[upper]))
+          let found = 1
+        end
+      end
+    end
+    let j = j + 1
+  end
+  if found = 0
+    echo "i_x does not cross 0 between VCM -/+ 0.125 V"
+    quit 1
+  end
+  echo "z_offset_ua = $&z_offset"
+end
 .endc
 .end
