@@ -5,10 +5,11 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/src
 export OMP_NUM_THREADS := 1
 
-CELLS := sub_ring nwell_ring hbt_quad gain_quad hv_nmirror hv_pmirror hv_npair hv_ppair rppd_array8 cmim_array2
-HBT_CELLS := sub_ring hbt_quad gain_quad
+CELLS := sub_ring nwell_ring hbt_quad gain_quad hv_nmirror hv_pmirror hv_npair hv_ppair rppd_array8 cmim_array2 eccii eccii_minus
+HBT_CELLS := sub_ring hbt_quad gain_quad eccii eccii_minus
+ECCII_CELLS := eccii eccii_minus
 
-.PHONY: all views test pytest checks agreement hand-analysis signoff gain-cell mismatch-groups clean
+.PHONY: all views test pytest checks agreement hand-analysis pex signoff gain-cell mismatch-groups clean
 
 # Build layouts and netlists into build/ and leave the committed views alone
 all: build/eccii.osdi
@@ -44,7 +45,13 @@ checks: all
 agreement:
 	$(PYTHON) benches/agreement.py
 
-signoff: all
+# Extract the ECCIIs with Magic, then join each MOS's fingers for the netlists that signoff simulates
+pex: all
+	signoff extract signoff/sanlyx.toml $(ECCII_CELLS) -D eccii_pex= -D eccii_minus_pex= --to build/extracted
+	for cell in $(ECCII_CELLS); do \
+	    $(PYTHON) -m sanlyx.extraction build/extracted/$$cell.spice build/pex/$$cell.spice --cell $$cell || exit 1; done
+
+signoff: all pex
 	signoff run signoff/sanlyx.toml | tee build/signoff.txt
 
 # Fix the gain quad's unit count from 300 Monte Carlo samples per count (outside CI; the last run, four counts four

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import contextlib
 import io
+import json
 import os
 import subprocess
 import sys
@@ -285,3 +286,55 @@ def test_reading_a_missing_row_a_short_line_or_no_file_fails(tmp_path):
         datasheet.read_page(path, "k_error")
     with pytest.raises(datasheet.DatasheetError, match="no such file"):
         datasheet.read_page(tmp_path / "none.rst", "k_error")
+
+
+# Layout section
+
+ABSTRACT = Path(__file__).resolve().parent / "cases" / "eccii_abstract.lef"
+
+
+def test_lef_gives_size_and_pins():
+    abstract = datasheet.read_lef(ABSTRACT, "eccii")
+    assert abstract.size == (10.0, 20.0)
+    pins = {name: (layer, box) for name, layer, box in abstract.pins}
+    assert pins["Y"] == ("Metal5", (1.0, 0.0, 1.3, 2.0))
+    assert datasheet.edge(abstract, pins["Y"][1]) == "bottom"
+    assert datasheet.edge(abstract, pins["IB"][1]) == "top"
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("  SIZE 10.000 BY 20.000 ;\n", ""), "no SIZE"),
+    (lambda text: text.replace("RECT 6.000 18.000", "RECT six 18.000"), "not a number"),
+    (lambda text: text.replace("RECT 7.000 18.000 7.300 20.000 ;", ""), "pin IF"),
+])
+def test_garbled_lef_is_refused(tmp_path, damage, message):
+    path = tmp_path / "eccii.lef"
+    path.write_text(damage(ABSTRACT.read_text()))
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_lef(path, "eccii")
+
+
+def test_missing_lef_is_refused(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="missing.lef"):
+        datasheet.read_lef(tmp_path / "missing.lef", "eccii")
+
+
+def test_figures_come_from_the_report(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"figures": {"eccii.area_um2": 100.0, "eccii.wiring_fF": 20.5, "other": 1}}))
+    assert datasheet.read_figures(path, ["eccii"]) == {"eccii.area_um2": 100.0, "eccii.wiring_fF": 20.5}
+
+
+@pytest.mark.parametrize("text", ['{"figures": {"eccii.area_um2": 100.0}}', "not json", '{"checks": {}}',
+                                  '{"figures": {"eccii.area_um2": "big", "eccii.wiring_fF": 1}}'])
+def test_report_without_the_figures_is_refused(tmp_path, text):
+    path = tmp_path / "report.json"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match="report.json"):
+        datasheet.read_figures(path, ["eccii"])
+
+
+def test_layout_section_lists_the_figures():
+    abstract = datasheet.read_lef(ABSTRACT, "eccii")
+    text = "\n".join(datasheet.layout([abstract], {"eccii.area_um2": 200.0, "eccii.wiring_fF": 12345.0}))
+    assert "10.000 x 20.000" in text and "12345" in text and "     - 1.150" in text

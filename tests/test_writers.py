@@ -84,11 +84,11 @@ def test_lef_of_every_library_cell_matches_its_layout():
         print(f"{name}: SIZE {size}, {len(pins)} pins, OBS on {sorted(obstructions)}")
         assert size == (outline.width() / 1000, outline.height() / 1000)
         assert set(pins) == set(generator.ports)
-        # Each port's metal is the one it is labelled on
+        # Each port's metal is the one it is labelled on in the cell itself; a subcell's labels are its own
         for port in generator.ports:
             labelled = {metal for metal in kit.METALS
-                        for shape in cell.begin_shapes_rec(layout.layer(kit.LAYERS[metal][0], kit.LABEL_PURPOSE))
-                        if shape.shape().is_text() and shape.shape().text.string == port}
+                        for shape in cell.shapes(layout.layer(kit.LAYERS[metal][0], kit.LABEL_PURPOSE)).each()
+                        if shape.is_text() and shape.text.string == port}
             assert set(pins[port]) == labelled
         # Every other metal is under OBS
         for metal in kit.METALS:
@@ -137,3 +137,14 @@ def test_read_ports(tmp_path):
     path = tmp_path / "cell.spice"
     path.write_text("* title\n.subckt one A B\n+ C\nX1 A B C two\n.ends\n.subckt two P Q R W=1\n.ends\n")
     assert spice.read_ports(path) == {"one": ("A", "B", "C"), "two": ("P", "Q", "R")}
+
+
+def test_lef_takes_pins_from_the_cell_itself():
+    # A placed subcell's labelled port is metal under OBS in the parent, not a pin of it
+    layout, cell = small_cell()
+    inner = layout.create_cell("inner")
+    pin(inner, "Metal4", "B", 0, 0, 1, 1)
+    cell.insert(db.CellInstArray(inner.cell_index(), db.Trans(5000, 2000)))
+    size, pins, obstructions = parse(lef.text(cell, "tests"))
+    assert set(pins) == {"A", "VSS"}
+    assert obstructions["Metal4"]

@@ -104,7 +104,7 @@ class Eccii(Generator):
     reference_follower_length: Micron = length(1.0, 0.5, 10.0, WIDTH_GRID)
 
     # Miller compensation
-    miller: Farad = quantity(0.65e-12, 0.1e-12, 5e-12, "F")
+    miller: Farad = quantity(0.75e-12, 0.1e-12, 5e-12, "F")
     nulling_width: Micron = length(1.0, 0.3, 10.0, WIDTH_GRID)
     nulling_length: Micron = length(1.5, 0.5, 20.0, WIDTH_GRID)
 
@@ -185,22 +185,23 @@ class Eccii(Generator):
     def quad(self) -> str:
         return quad_cell(self.quad_units)
 
-    def subckt(self) -> Subckt:
-        parts = Parts()
-        self._bias(parts)
-        self._follower(parts)
-        self._gain_cell(parts)
-        self._output(parts)
-        self._compensation(parts)
-        self._disable(parts)
-        return Subckt(self.name, PORTS, tuple(parts.devices))
+    def sections(self) -> dict[str, tuple[Device, ...]]:
+        """The devices of each part of the cell, in the schematic's order; the layout places them by part."""
+        found = {}
+        for part in ("bias", "follower", "gain_cell", "output", "compensation", "disable"):
+            parts = Parts()
+            getattr(self, f"_{part}")(parts)
+            found[part] = tuple(parts.devices)
+        return found
 
-    @property
-    def has_layout(self) -> bool:
-        return False
+    def subckt(self) -> Subckt:
+        devices = tuple(device for part in self.sections().values() for device in part)
+        return Subckt(self.name, PORTS, devices)
 
     def draw(self, layout):
-        raise NotImplementedError(f"{self.name} has no layout yet")
+        from .eccii_layout import block
+
+        return block(self).draw(layout)
 
     # Bias lines derived from IF
     def _bias(self, parts: Parts) -> None:

@@ -21,20 +21,16 @@ def _layer_region(cell: db.Cell, number: int, datatype: int) -> db.Region:
 
 
 def _labels(cell: db.Cell, number: int) -> list[tuple[str, db.Point]]:
-    """Texts on a metal's label and pin purposes, with their positions in the cell."""
+    """Texts on a metal's label and pin purposes in the cell itself; a subcell's labels name its own ports."""
     found = []
     layout = cell.layout()
     for datatype in (kit.LABEL_PURPOSE, kit.PIN_PURPOSE):
         index = layout.find_layer(number, datatype)
         if index is None:
             continue
-        shapes = cell.begin_shapes_rec(index)
-        while not shapes.at_end():
-            shape = shapes.shape()
+        for shape in cell.shapes(index).each():
             if shape.is_text():
-                text = shape.text.transformed(shapes.trans())
-                found.append((text.string, db.Point(text.x, text.y)))
-            shapes.next()
+                found.append((shape.text.string, db.Point(shape.text.x, shape.text.y)))
     return found
 
 
