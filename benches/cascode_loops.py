@@ -14,8 +14,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
 
 from sanlyx.analysis.loop_gain import LoopError, break_gate, combine, margin, read_ratio  # noqa: E402
 
-# Regulated cascodes of the Z mirrors: the cascode device and the net its amplifier drives
-LOOPS = {"pmos": ("XMPZOC", "RGP"), "nmos": ("XMNZOC", "RGN")}
+# Regulated cascodes of the Z mirrors: the cascode's drain and source nets (XMPZOC and XMNZOC of the
+# schematic) and the net its amplifier drives
+LOOPS = {"pmos": (("Z", "QZO"), "RGP"), "nmos": (("ZX", "WZO"), "RGN")}
 
 # Z loads as (25 kOhm branch, 42 pF branch, 0 V sense branch) resistances; 1e12 is off
 LOADS = {"c42p": ("1e12", "1m", "1e12"), "r25k": ("25k", "1e12", "1e12"), "sense": ("1e12", "1e12", "1m")}

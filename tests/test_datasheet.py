@@ -338,3 +338,33 @@ def test_layout_section_lists_the_figures():
     abstract = datasheet.read_lef(ABSTRACT, "eccii")
     text = "\n".join(datasheet.layout([abstract], {"eccii.area_um2": 200.0, "eccii.wiring_fF": 12345.0}))
     assert "10.000 x 20.000" in text and "12345" in text and "     - 1.150" in text
+
+
+# Worst values of an earlier page
+
+PAGE = """Row k_error
+^^^^^^^^^^^
+
+The figure is k_over_nominal of bench k. Its limit is at least 0.97, and its status in this run is met. The worst value is 0.99597 at slow_hot kratio=2.0 ydc=0.8. It was simulated on the schematic.
+
+Row eccii_tau
+^^^^^^^^^^^^^
+
+The figure is tau_ns of bench eccii_ac. This run did not simulate it, so every figure reads not run.
+"""
+
+
+def test_worst_value_is_read_back(tmp_path):
+    page = tmp_path / "page.rst"
+    page.write_text(PAGE)
+    assert datasheet.read_worst(page, "k_error") == ("0.99597", "slow_hot kratio=2.0 ydc=0.8")
+    assert datasheet.read_worst(page, "eccii_tau") is None
+
+
+def test_worst_value_of_a_missing_row_or_page_fails(tmp_path):
+    page = tmp_path / "page.rst"
+    page.write_text(PAGE)
+    with pytest.raises(datasheet.DatasheetError, match="no section for row k_unity"):
+        datasheet.read_worst(page, "k_unity")
+    with pytest.raises(datasheet.DatasheetError, match="no such file"):
+        datasheet.read_worst(tmp_path / "missing.rst", "k_error")

@@ -90,3 +90,10 @@ def test_quad_without_its_ring_fails_the_guard_ring_check(built, tmp_path):
     quad = next(cell for name, cell in library.cells().items() if name == "gain_quad")
     assert len(report.findings) == len(quad.subckt().devices)
     assert all("/gain_quad/" in finding.npn.path for finding in report.findings)
+
+
+def test_both_polarities_share_size_and_pins():
+    built = [cell.build() for cell in eccii.cells()]
+    plus, minus = (lef.abstract(drawn) for _, drawn in built)
+    assert plus["boundary"] == minus["boundary"]
+    assert plus["pins"] == minus["pins"]

@@ -127,27 +127,36 @@ XMRG RG2 RG VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 
 
 def test_break_moves_one_gate_and_adds_two_ports():
-    broken = loop_gain.break_gate(NETLIST, "cell", "XMC", "RG", "RG_DRIVE")
+    broken = loop_gain.break_gate(NETLIST, "cell", ("Z", "Q"), "RG", "RG_DRIVE")
     assert ".subckt cell Y Z VDD VSS RG RG_DRIVE\n" in broken
     assert "XMC Z RG_DRIVE Q VDD sg13_hv_pmos" in broken
     assert "XMA1 RG IN T VDD" in broken and "XMRG RG2 RG VSS" in broken
     assert broken.split(".subckt cell")[0] == NETLIST.split(".subckt cell")[0]
 
 
-@pytest.mark.parametrize("cell, device, gate, drive, says", [
-    ("nocell", "XMC", "RG", "RG_DRIVE", "no .subckt nocell"),
-    ("cell", "XMX", "RG", "RG_DRIVE", "0 devices XMX"),
-    ("cell", "XMC", "IN", "RG_DRIVE", "0 devices XMC with gate IN"),
-    ("cell", "XMC", "RG", "RG2", "already used"),
-    ("cell", "XMC", "Z", "RG_DRIVE", "already a port"),
-    ("amp", "XM1", "B", "B_DRIVE", "already a port"),
+def test_break_finds_the_device_by_its_nets_after_extraction():
+    # An extraction renames the device, writes internal nets in lower case and may swap drain and source
+    extracted = ".subckt cell Y Z VDD VSS\nXM7 q rg Z VDD sg13_hv_pmos w=120u l=0.5u ng=24\n" \
+                "XM8 rg in t VDD sg13_hv_pmos w=16u l=4u ng=2\nCw0 rg Z 1e-15\n.ends cell\n"
+    broken = loop_gain.break_gate(extracted, "cell", ("Z", "Q"), "RG", "RG_DRIVE")
+    assert "XM7 q RG_DRIVE Z VDD sg13_hv_pmos" in broken
+    assert "XM8 rg in t VDD" in broken and "Cw0 rg Z 1e-15" in broken
+
+
+@pytest.mark.parametrize("cell, channel, gate, drive, says", [
+    ("nocell", ("Z", "Q"), "RG", "RG_DRIVE", "no .subckt nocell"),
+    ("cell", ("Z", "T"), "RG", "RG_DRIVE", "0 devices between Z and T"),
+    ("cell", ("Z", "Q"), "IN", "RG_DRIVE", "0 devices between Z and Q with gate IN"),
+    ("cell", ("Z", "Q"), "RG", "RG2", "already used"),
+    ("cell", ("Z", "Q"), "Z", "RG_DRIVE", "already a port"),
+    ("amp", ("A", "VSS"), "B", "B_DRIVE", "already a port"),
 ])
-def test_break_refuses_what_it_cannot_find(cell, device, gate, drive, says):
+def test_break_refuses_what_it_cannot_find(cell, channel, gate, drive, says):
     with pytest.raises(LoopError, match=says):
-        loop_gain.break_gate(NETLIST, cell, device, gate, drive)
+        loop_gain.break_gate(NETLIST, cell, channel, gate, drive)
 
 
 def test_break_refuses_a_gate_with_no_return_side():
     netlist = ".subckt cell Y Z\nXMC Z RG Q VDD sg13_hv_pmos\n.ends\n"
     with pytest.raises(LoopError, match="no other device"):
-        loop_gain.break_gate(netlist, "cell", "XMC", "RG", "RG_DRIVE")
+        loop_gain.break_gate(netlist, "cell", ("Z", "Q"), "RG", "RG_DRIVE")

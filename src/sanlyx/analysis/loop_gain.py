@@ -84,9 +84,11 @@ def read_ratio(path: Path) -> tuple[np.ndarray, np.ndarray]:
 
 # Break a loop inside a subcircuit
 
-def break_gate(netlist: str, cell: str, device: str, gate: str, drive: str) -> str:
-    """The netlist with `device`'s gate moved from net `gate` to a new net `drive`, and both nets made ports
-    of `cell` at the end of its port list, so that a bench can inject between them."""
+def break_gate(netlist: str, cell: str, channel: tuple[str, str], gate: str, drive: str) -> str:
+    """The netlist with the gate of every MOS between the nets `channel` and gated by `gate` moved to a new net
+    `drive`, and both nets made ports of `cell` at the end of its port list, so that a bench can inject between
+    them. The device is found by its nets, which an extraction keeps, and not by its name, which it does not;
+    net names are compared without case, as ngspice does."""
     start = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", netlist, re.MULTILINE | re.IGNORECASE)
     if start is None:
         raise LoopError(f"no .subckt {cell} in the netlist")
@@ -95,17 +97,26 @@ def break_gate(netlist: str, cell: str, device: str, gate: str, drive: str) -> s
         raise LoopError(f".subckt {cell} has no .ends")
     body = netlist[start.end():start.end() + end.start()]
     ports = start.group(1).split()
-    if gate in ports or drive in ports:
+    if gate.lower() in map(str.lower, ports) or drive.lower() in map(str.lower, ports):
         raise LoopError(f"{gate} or {drive} is already a port of {cell}")
-    if re.search(rf"\b{re.escape(drive)}\b", body):
+    if re.search(rf"\b{re.escape(drive)}\b", body, re.IGNORECASE):
         raise LoopError(f"net {drive} is already used in {cell}")
 
-    # Move the gate of the one device
-    pattern = re.compile(rf"^({re.escape(device)}\s+\S+\s+){re.escape(gate)}(\s)", re.MULTILINE | re.IGNORECASE)
-    body, count = pattern.subn(rf"\g<1>{drive}\g<2>", body)
-    if count != 1:
-        raise LoopError(f"{count} devices {device} with gate {gate} in {cell}, expected one")
-    if not re.search(rf"\b{re.escape(gate)}\b", body):
+    # Move the gate of the devices between the channel nets
+    wanted = sorted(net.lower() for net in channel)
+    lines, count = [], 0
+    for line in body.split("\n"):
+        words = line.split()
+        if (len(words) > 5 and words[0][0] in "XxMm" and re.search(r"mos", words[5], re.IGNORECASE)
+                and words[2].lower() == gate.lower() and sorted((words[1].lower(), words[3].lower())) == wanted):
+            words[2] = drive
+            line = " ".join(words)
+            count += 1
+        lines.append(line)
+    if count == 0:
+        raise LoopError(f"0 devices between {' and '.join(channel)} with gate {gate} in {cell}, expected one or more")
+    body = "\n".join(lines)
+    if not re.search(rf"\b{re.escape(gate)}\b", body, re.IGNORECASE):
         raise LoopError(f"net {gate} has no other device in {cell}, so the loop has no return side")
 
     header = f".subckt {cell} {' '.join(ports)} {gate} {drive}"

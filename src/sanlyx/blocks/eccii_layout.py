@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import dataclasses
 import math
 
 from .. import kit
@@ -108,9 +109,9 @@ def sort(devices: tuple[Device, ...], cells: dict) -> dict[str, list]:
     return found
 
 
-def block(eccii) -> RowBlock:
+def bands_of(eccii) -> list[Band]:
     """The follower by Y and X at the bottom, with its input pairs and Miller capacitors in the first band, the
-    gain cell and its NMOS below the quad, and the PMOS mirrors above it; bias pins at the top."""
+    gain cell and its NMOS below the quad, and the PMOS mirrors above it."""
     from .. import library
     from ..layout import rows as layout_rows
 
@@ -136,6 +137,20 @@ def block(eccii) -> RowBlock:
     bands.append(Band("npn", tuple(rest["npn"])))
     bands.append(Band("macro", tuple(rest["macro"])))
     bands += [Band("pmos", tuple(row)) for row in pack(cluster(rest["pmos"]), INNER_WIDTH, side, gap)]
+    return bands
+
+
+def block(eccii) -> RowBlock:
+    """The cell's layout. Both polarities take the places that the ECCII+ gets, its devices by name, and its
+    spines where their nets are the same, so that eccii and eccii_minus have one size and one set of pins."""
+    reference = dataclasses.replace(eccii, name="eccii_reference", polarity=1)
+    placed = bands_of(reference)
     subckt = eccii.subckt()
-    return RowBlock(name=eccii.name, ports=subckt.ports, bands=tuple(bands), inner_width=INNER_WIDTH,
-                    top_ports=TOP_PORTS)
+    if eccii.polarity != 1:
+        items = {item.name: item for band in bands_of(eccii) for item in band.items}
+        placed = [Band(band.kind, tuple(items[item.name] for item in band.items)) for band in placed]
+    hint: tuple[tuple[str, float], ...] = ()
+    if eccii.polarity != 1:
+        hint = block(reference).plan.spines
+    return RowBlock(name=eccii.name, ports=subckt.ports, bands=tuple(placed), inner_width=INNER_WIDTH,
+                    top_ports=TOP_PORTS, spine_hint=hint)

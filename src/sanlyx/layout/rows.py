@@ -366,6 +366,8 @@ class RowBlock(Generator):
     bands: tuple[Band, ...] = ()
     inner_width: float = 40.0
     top_ports: tuple[str, ...] = ()
+    # Preferred spine places by net, such as another cell's, so that two cells share their pins
+    spine_hint: tuple[tuple[str, float], ...] = ()
 
     def validate(self) -> None:
         if not self.bands:
@@ -581,7 +583,11 @@ class RowBlock(Generator):
             # Nearest free slot to the middle of the net's connections, so that its tracks stay short
             xs = [x for (index, name, _), found in taps.items() if name == net for x in found]
             middle = (min(xs) + max(xs)) / 2 if xs else self.inner_width / 2
-            for x in sorted(slots, key=lambda slot: (abs(slot - middle), slot)):
+            preferred = dict(self.spine_hint).get(net)
+            order = sorted(slots, key=lambda slot: (abs(slot - middle), slot))
+            if preferred is not None and preferred in slots:
+                order = [preferred] + [slot for slot in order if slot != preferred]
+            for x in order:
                 if x in taken:
                     continue
                 if not any(low < x < high for low, high in blocked):
