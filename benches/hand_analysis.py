@@ -168,8 +168,8 @@ def render(taus: dict[str, dict[str, float]]) -> str:
     text += table(header, rows)
     text += ["With the derived leads every shift in the table is zero to first order (below 1e-9 %), and each "
              "cell is the same for both forms of the delay. "
-             f"The taus come from doc/eccii.rst, the datasheet of the ECCII schematic; R = {R / 1e3:g} kOhm and "
-             f"C = {C * 1e12:.1f} pF.", ""]
+             "The taus come from doc/eccii.rst, the ECCII datasheet, which names the run that measured them; "
+             f"R = {R / 1e3:g} kOhm and C = {C * 1e12:.1f} pF.", ""]
     return "\n".join(text)
 
 

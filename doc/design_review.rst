@@ -10,14 +10,18 @@ Many of those tests belong to parts that are not built yet. The project now cont
 the library core, the primitives (guard rings, hbt_quad, the hv MOS arrays, the
 rppd and cap_cmim arrays, and the ECCII's 96-unit gain_quad, each DRC and LVS
 clean through ``signoff run``), the project's own layout checks, the hand analysis
-and the ideal-ECCII reference netlist, and the ECCII as a schematic: eccii and
-eccii_minus (``sanlyx.blocks.eccii``) on gain_quad, with benches k, eccii_ac,
-eccii_range, eccii_hd2, eccii_op, eccii_off and cascode_loops judged by ``signoff run``
-at all five corners and, for k and HD2, over 30 fixed-seed Monte Carlo samples at tt.
-The ECCII's figures below come from ``signoff run signoff/sanlyx.toml`` on
-2026-12-25 with the schematic of commit 0e94488, which later commits left as it is (doc/eccii.rst holds the table). The ECCII has no
-layout yet, and there is no bias block, biquad or biquad bench. A row marked open
-tells you which bench, cell or study must exist before the fix can be shown to hold.
+and the ideal-ECCII reference netlist, and the ECCII: eccii and eccii_minus
+(``sanlyx.blocks.eccii``) on gain_quad, laid out by ``sanlyx.blocks.eccii_layout``
+as one column of 131.4 µm by 518.2 µm, DRC- and LVS-clean, with benches k,
+eccii_ac, eccii_range, eccii_hd2, eccii_op, eccii_off and cascode_loops judged by
+``signoff run`` on the extracted netlists at all five corners and, for k and HD2,
+over 30 fixed-seed Monte Carlo samples at tt. The ECCII's figures below come from
+``signoff run signoff/sanlyx.toml -j 8`` on 2026-12-25 at commit 0db0ae3 on the
+netlists that ``make pex`` extracts (wiring capacitance, each MOS's fingers joined),
+and where a schematic figure is given, from the run on the schematic of commit
+0e94488 with Miller capacitors of 0.65 pF; doc/eccii.rst holds both. There is no
+bias block, biquad or biquad bench yet. A row marked open tells you which bench,
+cell or study must exist before the fix can be shown to hold.
 
 Findings fixed in the plan
 --------------------------
@@ -51,16 +55,18 @@ Findings fixed in the plan
      - Serious
      - Each quad device is built from 12 separate instances (worst of 30 samples
        0.994). The k budget is 0.5 % systematic and 0.67 % sigma.
-     - Partly covered. On the schematic with 96 units per quad device, bench k
-       gives k over nominal from 0.9960 to 1.0032 over five corners, I_B / I_A = 0.5,
-       1 and 2 and ydc = -0.8, 0 and 0.8 V, and the worst of 30 samples at tt is
-       0.9732 (limits 0.97 and 1.03; signoff run, 2026-12-25). Magic gives the
-       quad's wires no resistance, so its emitter tracks enter the budget by
-       hand calculation from the drawn layout (sanlyx.analysis.track_resistance,
+     - Partly covered. On the extracted ECCII (signoff run at commit 0db0ae3,
+       2026-12-25), bench k gives k over nominal from 0.99612 to 1.0033 over five
+       corners, I_B / I_A = 0.5, 1 and 2 and ydc = -0.8, 0 and 0.8 V, and the worst
+       of 30 samples at tt is 0.98323 (limits 0.97 and 1.03); ECCII- reads 0.99635
+       to 1.0034 and 0.9777. The schematic gave 0.9960 to 1.0032 and 0.9732.
+       Magic gives the quad's wires no resistance, so its emitter tracks and the
+       ECCII's leads from the quad's emitter pins enter the budget by hand
+       calculation from the drawn layout (sanlyx.analysis.track_resistance,
        checked against a second simulation within 0.01 %): with 4 µm Metal4
-       spines they add at most 0.24 % at k = 2 and −40 °C, where the first
-       0.38 µm spines added 1.8 %. The rows on the extracted ECCII are open until
-       its layout exists.
+       spines they add at most 0.44 % at k = 2 and −40 °C with the high-end
+       sheet and via values, where the first 0.38 µm spines added 1.8 % in the
+       quad alone. The biquad's f0 rows are open.
    * - R3
      - Bench k held X at VCM. In the biquad the output devices' drains follow X
        while the copies sit at the diode nodes. With lambda of 0.07 /V (hv nmos,
@@ -70,11 +76,12 @@ Findings fixed in the plan
      - Bench k loads X with 25 kΩ to VCM, senses i_x in that branch and sets Y to
        VCM + ydc for ydc = −0.8, 0 and +0.8 V, as the locked row k_error now states.
        The copies are cascoded or drain-matched.
-     - Covered on the schematic: bench k loads X with 25 kΩ, and the project rows
-       k_x_shift and k_minus_x_shift hold the change of k between ydc = 0 and
-       ±0.8 V within 1 %; the run reads at most 0.26 %. The copies are
-       cascoded, with their drains held at the output devices' drain references.
-       Open on the extracted netlist.
+     - Covered on the extracted netlists: bench k loads X with 25 kΩ, and the
+       project rows k_x_shift and k_minus_x_shift hold the change of k between
+       ydc = 0 and ±0.8 V within 1 %; signoff run at commit 0db0ae3 (2026-12-25)
+       reads at most 0.379 % and 0.361 %, against 0.361 % and 0.347 % on the
+       schematic. The copies are cascoded, with their drains held at the output
+       devices' drain references.
    * - R4
      - The RC product spans 0.802 to 1.235 of typical, a ratio of 1.539 against the
        1.667 that the f0 window allows. With a drawn C of 42 pF, f0 reaches 189 kHz
@@ -86,10 +93,11 @@ Findings fixed in the plan
        integrating capacitance of 44.0 pF (the 42 pF array, node capacitance and at
        most 2.5 pF of named padding). k at k = 1 is held within ±0.5 % systematic,
        and lead resistors cancel the excess phase.
-     - Partly covered. The project row on k at k = 1 reads 0.9956 to 1.0048 on the
-       schematic over all corners and ydc (limits 0.995 and 1.005), after a 0.42 %
-       trim of the copies' width. lp_ac on the biquad (row lp_f0 at every corner)
-       is open.
+     - Partly covered. The project row on k at k = 1 reads 0.99732 to 1.0026 on
+       the extracted netlists over all corners and ydc (limits 0.995 and 1.005;
+       signoff run at commit 0db0ae3, 2026-12-25), after a 0.42 % trim of the
+       copies' width and with each trimmed copy keeping the finger width of the
+       device it copies. lp_ac on the biquad (row lp_f0 at every corner) is open.
    * - R5
      - With the ideal netlist at C = 42 pF, a transistor netlist centred at
        144.6 kHz reads 4.6 % low, outside the 3 % agreement bound on f0.
@@ -111,23 +119,28 @@ Findings fixed in the plan
        VCM through a lead resistor of 2 tau / C1 or tau / C2. The agreement bound on
        Q is 5 % in every mode.
      - Partly open. Bench eccii_ac measures tau at every corner: −12.3 to
-       −14.9 ns with X into 25 kΩ on the schematic (signoff run, 2026-12-25), a
-       phase lead. The copies pass on the current of every capacitance at X behind
+       −14.9 ns with X into 25 kΩ on the schematic with Miller capacitors of
+       0.65 pF, a phase lead, and −4.43 to +4.63 ns on the extracted netlists
+       with 0.75 pF (−2.10 ns at tt; signoff run at commit 0db0ae3,
+       2026-12-25), where C_x is 1.53 to 1.83 pF and tau0 33.9 to 50.4 ns. The copies pass on the current of every capacitance at X behind
        the output devices, the Miller capacitors among it, so i_z / i_x goes as
        (1 + s C_x R) exp(−s tau0) with X into R. Scratch runs with X into 6.25,
        12.5, 25 and 50 kΩ showed tau falling linearly with R, and the bench now
-       reads tau into 12.5 kΩ as well: C_x is 1.35 to 1.61 pF and tau0 is 19.0 to
-       27.9 ns (the Z mirrors' larger gates raised tau0 from about 8 ns). Every
+       reads tau into 12.5 kΩ as well: on the schematic C_x was 1.35 to 1.61 pF
+       and tau0 19.0 to 27.9 ns (the Z mirrors' larger gates raised tau0 from
+       about 8 ns). Every
        ECCII of the biquad but the first drives 25 kΩ from X, so its copied C_x
        gives about 37 ns of lead against tau0 and the follower's lag. The hand
        analysis (doc/hand_analysis.rst) derives the cancelling leads as 2 tau / C1
        and tau / C2 for every k, R and C, and without them f0 moves by tau / (R C)
-       and Q by (3 k_b0 − 1) tau / (R C): at tt −1.36 % on f0 and −6.79 % on Q in
-       mode 4. Because tau is negative, the cancelling leads come out negative
-       (−679 and −339 Ω at tt with 44.0 pF) and can't be fitted, so the fix in
-       this finding does not apply to the cell as designed; the lead has to be
-       removed at its cause (the copied C_x, or a lag added to each X branch) or
-       taken into the Q budget. The agreement study against the transistor
+       and Q by (3 k_b0 − 1) tau / (R C): with the extracted taus from −0.95 %
+       (tt) to +2.11 % (slow_hot) on Q in mode 4 and −0.40 to +0.42 % on f0. Where
+       tau is negative (tt and the cold corners) the cancelling leads come out
+       negative (−95 and −48 Ω at tt with 44.0 pF) and can't be fitted, and a
+       fixed lead can't follow a tau that changes sign over the corners, so the
+       fix in this finding does not apply to the cell as designed; the spread has
+       to be taken into the Q budget or reduced at its cause (the copied C_x
+       against the follower's lag). The agreement study against the transistor
        netlist is open until the biquad exists.
    * - R7
      - The bias pins alone took 125 µA per ECCII (I_A 50 µA, I_B 50 µA, IF 25 µA).
@@ -199,9 +212,10 @@ Findings fixed in the plan
      - Minor
      - The output mirrors use a low-voltage form in which the regulation amplifier
        holds the mirror device near V_DSsat + 0.1 V.
-     - Met on the schematic. Bench eccii_ac reads r_z of at least 4.2 MΩ at
-       every corner with Z at VCM and VCM ± 1.25 V (signoff run, 2026-12-25),
-       against 0.071 MΩ before. Four changes made it. The regulation amplifiers
+     - Met on the extracted netlists. Bench eccii_ac reads r_z of at least
+       3.89 MΩ (4.27 MΩ for ECCII-) at every corner with Z at VCM and VCM ±
+       1.25 V (signoff run at commit 0db0ae3, 2026-12-25; 4.2 MΩ on the
+       schematic), against 0.071 MΩ before. Four changes made it. The regulation amplifiers
        of the Z mirrors are servos whose output rests near the cascode gate; the
        level-shifted amplifier had rested 1.5 V away and held the NMOS mirror's
        drain 35 mV off. The mirror devices are at W/L 200 (PMOS) and 120 (NMOS),
@@ -219,16 +233,18 @@ Findings fixed in the plan
      - The offset bound, now 0.25 µA, applies without mismatch, and its sigma is a
        datasheet figure. The 3 sigma DC offset of the integrating nodes is counted
        in the node swing.
-     - Met without mismatch on the schematic. Output device D takes its base
+     - Met without mismatch on the extracted netlists. Output device D takes its base
        current from diode B while C's comes from the feed loop of diode A, which
        gave a Z offset of I_B² / (beta I_A), up to 1.81 µA at slow_hot. A replica
        of D with 6 units, fed a copy of D's collector current so that it runs at
        D's current density and near D's collector-emitter voltage, now supplies
        its base current 16 times over into IA2. Bench eccii_op reads at most
-       0.084 µA (fast_hot, I_B / I_A = 2; signoff run, 2026-12-25). Under
-       mismatch the gain-cell study gives 1.676 µA sigma over 300 samples at 96
-       units (doc/gain_cell.rst), and the project rows on 30 seeds read 1.35 and
-       1.32 µA against 1.1; finding R17 gives the cause and signoff/pending the
+       0.086 µA (fast_hot, I_B / I_A = 2; signoff run at commit 0db0ae3,
+       2026-12-25; 0.084 µA on the schematic). Under mismatch the gain-cell
+       study gives 1.676 µA sigma over 300 samples at 96 units
+       (doc/gain_cell.rst), and the project rows on 30 seeds read 1.90 and
+       1.61 µA on the extracted netlists (1.35 and 1.32 µA on the schematic)
+       against 1.1; finding R17 gives the cause and signoff/pending the
        attempts.
 
 The same review checked the following and found them sound. The node equations,
@@ -237,9 +253,10 @@ Current-Mode Tunable Filter Design with the CMOS ECCII and give a stable
 denominator. The corner pairing reaches both RC extremes, rows 2 and 4 close with
 the allowed k errors, and the DC stacks fit at 3.0 V. The faults gain_quad_ratio
 (k falls to 0.885 to 0.891) and follower_short fail the rows they name when worked
-through the plan. The fault entry gain_quad_ratio now runs on the ECCII's
-schematic, where bench k reads 0.8896 at tt with Y at VCM and every point of
-k_error fails; follower_short waits for the biquad.
+through the plan. The fault entry gain_quad_ratio now runs on the extracted
+ECCII+, where bench k reads 0.8896 at tt with Y at VCM (a Z offset of 33 µA at
+k = 1) and every point of k_error fails (signoff run at commit 0db0ae3,
+2026-12-25); follower_short waits for the biquad.
 
 Cases from a second reading
 ---------------------------
@@ -293,8 +310,9 @@ built.
        datasheet gives 28.00 kΩ at res wcs and 125 °C, 1.120 times typical, and
        the quad study gives 1.47 µA sigma of Z offset at I_B = 50 µA. Bench
        eccii_range now holds the ECCII's range against 1.2 V at −40 °C and 27 °C
-       and 1.25 V at 125 °C, with a margin from 0.017 to 0.132 V on the
-       schematic (signoff run, 2026-12-25). The envelope bench on the biquad is open.
+       and 1.25 V at 125 °C, with a margin from 0.016 to 0.129 V on the
+       extracted netlists (signoff run at commit 0db0ae3, 2026-12-25; 0.017 to
+       0.132 V on the schematic). The envelope bench on the biquad is open.
    * - S3
      - The self-biased reference has a stable state at zero current. The plan
        requires it to start at every corner within 50 µs for supply ramps of 1 µs
@@ -340,8 +358,7 @@ offset, supply and THD were found sound.
        (``python3 -m sanlyx.analysis.terminal_range``) holds 1.20 V at −40 °C and
        27 °C and 1.25 V at 125 °C and refuses any other temperature, and its tests
        check each value and the margin on hand-made sweeps. Bench eccii_range runs
-       at every corner, slow_cold among them, on the schematic (0.129 V of
-       margin there). The crossing slow_cold_rc_high is open, because the crossing
+       at every corner, slow_cold among them, on the extracted netlists. The crossing slow_cold_rc_high is open, because the crossing
        study is not written.
    * - R14
      - At 125 °C and res wcs (28.00 kΩ), node 1 in mode 4 reaches 1.144 V with its
@@ -357,9 +374,10 @@ offset, supply and THD were found sound.
        excursion plus its 3-sigma offset, at least 0 in every mode.
      - Partly covered. The terminal-range post script holds 1.25 V at 125 °C, and
        its tests include a hand case that misses it by 30 mV. Bench eccii_range at
-       the hot corners gives 0.020 V (slow_hot) and 0.017 V (fast_hot) of margin
-       on the schematic, after the PMOS drain reference was moved 0.1 V closer to
-       VDD (it missed by 11 mV before). Bench eccii_ac sets Z at VCM ± 1.25 V for
+       the hot corners gives 0.016 V of margin at fast_hot on the extracted
+       netlists (signoff run at commit 0db0ae3, 2026-12-25; 0.017 V on the
+       schematic), after the PMOS drain reference was moved 0.1 V closer to VDD
+       (it missed by 11 mV before). Bench eccii_ac sets Z at VCM ± 1.25 V for
        r_z. The envelope bench's range_margin_v is open until the biquad exists.
    * - R15
      - The biquad now holds 3872 npn13G2 instances against 648. A 333 µs transient
@@ -399,17 +417,20 @@ offset, supply and THD were found sound.
        0.1434 % and 1.561 µA at 128. HD2 meets at 96, and bench eccii_hd2's row
        over the 30 fixed seeds reads 0.155 % for eccii and 0.158 % for
        eccii_minus (signoff run, 2026-12-25), the spread that this finding
-       predicts. The fit over the counts puts 1.33 µA of the offset outside the
-       quad, so no count meets the offset, and gain_quad keeps 96. The project
-       rows eccii_z_offset_mc and eccii_minus_z_offset_mc hold the offset to
-       1.1 µA over 30 seeds of bench eccii_op and read 1.35 and 1.32 µA
-       (signoff run, 2026-12-25). The split by
+       predicts; on the extracted netlists it reads 0.154 % and 0.192 %
+       (signoff run at commit 0db0ae3, 2026-12-25). The fit over the counts puts
+       1.33 µA of the offset outside the quad, so no count meets the offset, and
+       gain_quad keeps 96. The project rows eccii_z_offset_mc and
+       eccii_minus_z_offset_mc hold the offset to 1.1 µA over 30 seeds and read
+       1.35 and 1.32 µA on the schematic, both with X open on bench eccii_op and,
+       since commit 867bff5, at i_x = 0 with X loaded on bench k, and 1.90 and
+       1.61 µA on the extracted netlists (the same run). The split by
        device group over 40 seeds (doc/mismatch_groups.rst) gives the Z offset
        sigma as 0.99 µA from the quad, 1.02 µA from the copies of the output
        devices, 0.57 µA from the output devices, 0.41 µA from the 1:2 output
        mirrors and 0.33 µA from the diode sink. Three attempts at the
        copies and the count are recorded in signoff/pending under
-       eccii_hd2_mc/schematic. Larger copies cost the follower its phase margin,
+       eccii_hd2_mc. Larger copies cost the follower its phase margin,
        and 128 units cost about twice the transient time. The FFT script is
        covered by its tests, including a square-law record compared with a hand
        calculation.

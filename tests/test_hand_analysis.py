@@ -67,7 +67,9 @@ def test_a_missing_datasheet_row_or_corner_fails(tmp_path):
     start = text.index("Row eccii_tau\n")
     corner = text.index("   * - slow_hot\n", start)
     garbled = tmp_path / "garbled.rst"
-    garbled.write_text(text[:corner] + text[corner:].replace("   * - slow_hot\n     - -", "   * - slow_hot\n     - x", 1))
+    # The value under the corner, whatever its sign, made unreadable
+    value = text.index("     - ", corner + len("   * - slow_hot\n"))
+    garbled.write_text(text[:value] + "     - x" + text[value + len("     - "):])
     with pytest.raises(ValueError, match="slow_hot reads"):
         script.datasheet_tau(garbled)
     dropped = tmp_path / "dropped.rst"

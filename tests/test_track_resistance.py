@@ -134,3 +134,81 @@ def test_hand_calculation_agrees_with_a_second_simulation(tmp_path, quad):
           f"calculated {100 * (factor - 1):+.4f} %")
     assert math.isclose(ratio, factor, rel_tol=1e-3)
     assert ratio < 1
+
+
+def test_apart_by_hand_in_both_orders():
+    # Both pins left of the exit at 10: the farther pin alone carries its current as far as the nearer one
+    assert tr.apart(2.0, 6.0, 10.0) == pytest.approx(4.0)
+    assert tr.apart(6.0, 2.0, 10.0) == 0.0
+    # The same to the right of the exit
+    assert tr.apart(18.0, 14.0, 10.0) == pytest.approx(4.0)
+    assert tr.apart(14.0, 18.0, 10.0) == 0.0
+    # On opposite sides, or over the exit, the currents meet at the exit
+    assert tr.apart(4.0, 13.0, 10.0) == pytest.approx(6.0)
+    assert tr.apart(13.0, 4.0, 10.0) == pytest.approx(3.0)
+    assert tr.apart(10.0, 4.0, 10.0) == 0.0
+    assert tr.apart(4.0, 10.0, 10.0) == pytest.approx(6.0)
+
+
+@pytest.fixture(scope="module")
+def eccii_block():
+    return tr.eccii_block()
+
+
+def test_leads_by_hand(eccii_block):
+    # EA and EB lie left of the ED spine, EA farther out, so only EA has track of its own; the riser is the
+    # Metal4 pin from its middle to the middle of its 4 um track, and the vias an array of 10 by 3
+    leads = tr.eccii_leads(eccii_block, tr.TYPICAL)
+    assert leads["EB"].track == 0.0 and leads["ED"].track == 0.0
+    assert leads["EA"].track == pytest.approx(0.088 * 13.86 / 4.0, rel=1e-3)
+    assert leads["EA"].vias == pytest.approx(9.0 / 30, rel=1e-9)
+    assert leads["EA"].riser == pytest.approx(leads["EB"].riser, rel=1e-9)
+    assert leads["EC"].riser > leads["EA"].riser
+    # Past the join only bias current flows, so a lead above 2 ohm would mean a wrong join
+    assert all(0.5 < lead.total < 2.0 for lead in leads.values())
+
+
+def test_leads_follow_the_drawn_layout(eccii_block):
+    # The Metal4 riser of each emitter pin reaches its track at the pin's full width, and the Via3 array that
+    # the leads count is drawn where the riser meets the track
+    layout, cell = eccii_block.build()
+    dbu = layout.dbu
+    metal4 = db.Region(cell.begin_shapes_rec(kit.layer(layout, "Metal4"))).merged()
+    via3 = db.Region(cell.begin_shapes_rec(kit.layer(layout, "Via3")))
+    plan = eccii_block.plan
+    shift_x, shift_y = eccii_block.side, -plan.bottom
+    placed, item, x = [(p, i, x) for p in plan.bands for i, x in zip(p.band.items, p.xs)
+                       if getattr(i, "name", "") == "XQUAD"][0]
+    boxes = {port: box for port, metal, box in item.port_pins() if metal == "Metal4"}
+    for port in tr.EMITTERS:
+        box = boxes[port]
+        track = eccii_block._track(placed.index + 1, item.net(port), False)
+        left, right = x + box[0] + shift_x, x + box[2] + shift_x
+        bottom, top = placed.y + (box[1] + box[3]) / 2 + shift_y, track.y + shift_y
+        riser = db.Region(db.Box(round(left / dbu), round(bottom / dbu), round(right / dbu), round(top / dbu)))
+        assert (riser - metal4).is_empty(), port
+        landing = db.Region(db.Box(round(left / dbu), round((track.y - track.width / 2 + shift_y) / dbu),
+                                   round(right / dbu), round((track.y + track.width / 2 + shift_y) / dbu)))
+        columns, rows = tr.via_array(box[2] - box[0], track.width)
+        assert via3.inside(landing).count() == columns * rows == 30, port
+
+
+def test_leads_refuse_a_block_without_one_quad():
+    from sanlyx.layout.rows import Band, Mos, RowBlock
+
+    block = RowBlock(name="noquad", ports=("D", "VDD", "VSS"),
+                     bands=(Band("nmos", (Mos("M1", "nmos", "D", "D", "VSS", 2.0, 1.0, 1),)),))
+    with pytest.raises(ValueError, match="0 instances of gain_quad"):
+        tr.eccii_leads(block)
+    with pytest.raises(ValueError, match="0 instances of gain_quad"):
+        tr.quad_of(block)
+
+
+def test_eccii_leads_agree_with_a_second_simulation(tmp_path):
+    # Bench k at tt with the quad's networks and the ECCII's leads as resistors, against the committed netlist
+    k_plain, k_network, factor = tr.second_simulation(tmp_path, 2.0, eccii=True)
+    ratio = k_network / k_plain
+    print(f"k {k_plain:.6f} without, {k_network:.6f} with the tracks and leads: simulated "
+          f"{100 * (ratio - 1):+.4f} %, calculated {100 * (factor - 1):+.4f} %")
+    assert math.isclose(ratio, factor, rel_tol=1e-3)
+    assert ratio < tr.loop_factor(tr.resistances(tr.quad_of(tr.eccii_block()), tr.TYPICAL), 2.0, 27.0)

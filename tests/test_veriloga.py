@@ -47,8 +47,8 @@ def test_parameters_come_from_the_tt_lines():
     found = script.parameters(PAGE)
     print(found)
     assert found["r_x"] == pytest.approx(float(datasheet.read_page(PAGE, "eccii_r_x")[0]["greatest (ohm)"]))
-    assert found["tau0"] == pytest.approx(22.0391e-9, rel=1e-3)
-    assert found["i_qk"] == pytest.approx((415.955e-6 - 159.921e-6) / 2, rel=1e-4)
+    assert found["tau0"] == pytest.approx(39.9482e-9, rel=1e-3)
+    assert found["i_qk"] == pytest.approx((416.42e-6 - 160.353e-6) / 2, rel=1e-4)
 
 
 def test_a_missing_row_fails(tmp_path):

@@ -1,4 +1,4 @@
-"""Emitter track resistance of the gain quad"""
+"""Emitter track resistance of the gain quad, alone and as the ECCII's layout wires it"""
 
 from __future__ import annotations
 
@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import k_bench
+from ..layout.rows import Macro, RowBlock, via_array
 from ..primitives import hbt_quad
 from ..primitives.hbt_quad import HbtQuad
 
@@ -22,6 +23,9 @@ EMITTERS = ("EA", "EB", "EC", "ED")
 RISER_WIDTH = 0.30
 ROOT = k_bench.ROOT
 OTHER_CELLS = ("hv_npair", "hv_ppair", "eccii")
+# The two emitters of each pair of the translinear loop, joined in the ECCII
+PARTNERS = {"EA": "EB", "EB": "EA", "EC": "ED", "ED": "EC"}
+QUAD_CELL = "gain_quad"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -154,6 +158,91 @@ def resistances(quad: HbtQuad, sheet: Sheet) -> dict[str, float]:
     return {net: effective_resistance(network(quad, net, sheet)) for net in EMITTERS}
 
 
+@dataclasses.dataclass(frozen=True)
+class Lead:
+    """What the ECCII's wiring adds to one emitter of the quad alone, in ohm: the Metal4 pin taken up from its
+    middle to its track's middle, the Via3 array onto the track, and the Metal3 track from the pin to where its
+    partner's current joins it. Past that point both emitters carry the pair's sum, which is a bias current,
+    so the rest of the way to the spine shifts both emitters alike and leaves the loop alone."""
+
+    port: str
+    riser: float
+    vias: float
+    track: float
+
+    @property
+    def total(self) -> float:
+        return self.riser + self.vias + self.track
+
+
+def apart(pin: float, partner: float, exit_x: float) -> float:
+    """Length of track that carries only the pin's current, on the way to the track's one exit at exit_x."""
+    if (pin - exit_x) * (partner - exit_x) <= 0:
+        # On opposite sides of the exit, or one of them over it: the currents meet at the exit
+        return abs(pin - exit_x)
+    if abs(partner - exit_x) < abs(pin - exit_x):
+        # The partner lies between the pin and the exit, and its current joins there
+        return abs(pin - partner)
+    return 0.0
+
+
+def eccii_leads(block: RowBlock, sheet: Sheet = TYPICAL) -> dict[str, Lead]:
+    """The lead of each emitter pin of the quad in an ECCII's layout, from the plan that draws it."""
+    plan = block.plan
+    found = [(placed, item, x) for placed in plan.bands for item, x in zip(placed.band.items, placed.xs)
+             if isinstance(item, Macro) and item.generator.name == QUAD_CELL]
+    if len(found) != 1:
+        raise ValueError(f"{block.name} holds {len(found)} instances of {QUAD_CELL}, where the leads need one")
+    placed, item, x = found[0]
+    boxes = {port: box for port, metal, box in item.port_pins() if metal == "Metal4"}
+    missing = [port for port in EMITTERS if port not in boxes]
+    if missing:
+        raise ValueError(f"{QUAD_CELL} has no Metal4 pin for {', '.join(missing)}")
+    centre = {port: x + (boxes[port][0] + boxes[port][2]) / 2 for port in EMITTERS}
+    spines = dict(plan.spines)
+    channel = placed.index + 1
+    taps = block._taps(plan.bands)
+    leads = {}
+    for port in EMITTERS:
+        net, partner = item.net(port), PARTNERS[port]
+        if item.net(partner) != net:
+            raise ValueError(f"{port} and {partner} of {item.name} are on {net} and {item.net(partner)}; the "
+                             "loop needs each pair's emitters joined")
+        # The track must leave by its spine alone, so that the pair's sum is all that flows past the pins
+        edges = [x + boxes[name][side] for name in (port, partner) for side in (0, 2)]
+        others = [tap for tap in taps.get((channel, net, False), [])
+                  if all(abs(tap - edge) > 1e-6 for edge in edges)]
+        if others or net not in spines:
+            raise ValueError(f"the track of {net} above {item.name} must leave by its spine alone; it has "
+                             f"{len(others)} other connections and {'a' if net in spines else 'no'} spine")
+        track = block._track(channel, net, False)
+        box = boxes[port]
+        width = box[2] - box[0]
+        rise = track.y - (placed.y + (box[1] + box[3]) / 2)
+        if rise <= 0:
+            raise ValueError(f"the track of {net} lies below the pin {port} of {item.name}")
+        columns, rows = via_array(width, track.width)
+        leads[port] = Lead(port, sheet.metal * rise / width, sheet.via / (columns * rows),
+                           sheet.metal * apart(centre[port], centre[partner], spines[net]) / track.width)
+    return leads
+
+
+def quad_of(block: RowBlock) -> HbtQuad:
+    """The gain quad that the block places."""
+    quads = [item.generator for band in block.bands for item in band.items
+             if isinstance(item, Macro) and item.generator.name == QUAD_CELL]
+    if len(quads) != 1 or not isinstance(quads[0], HbtQuad):
+        raise ValueError(f"{block.name} holds {len(quads)} instances of {QUAD_CELL}, where the leads need one")
+    return quads[0]
+
+
+def eccii_resistances(block: RowBlock, sheet: Sheet) -> dict[str, float]:
+    """Each emitter's resistance in the ECCII: the quad's own network and the lead that the ECCII draws."""
+    inside = resistances(quad_of(block), sheet)
+    leads = eccii_leads(block, sheet)
+    return {port: inside[port] + leads[port].total for port in EMITTERS}
+
+
 def loop_factor(found: dict[str, float], kratio: float, celsius: float) -> float:
     """k / k_0 with the mean resistance of each pair: the diodes A and B, and the output devices C and D."""
     r_diode = (found["EA"] + found["EB"]) / 2
@@ -161,10 +250,11 @@ def loop_factor(found: dict[str, float], kratio: float, celsius: float) -> float
     return k_factor(r_diode, r_output, kratio, celsius)
 
 
-def network_netlist(quad: HbtQuad, sheet: Sheet = TYPICAL) -> str:
+def network_netlist(quad: HbtQuad, sheet: Sheet = TYPICAL, leads: dict[str, float] | None = None) -> str:
     """The quad's subcircuit with each emitter network drawn in as resistors, for a second simulation.
 
-    Every unit's emitter gets a node of its own, and the port of its net becomes the network's pin."""
+    Every unit's emitter gets a node of its own, and the port of its net becomes the network's pin, or with
+    leads (ohm by port) the far end of a resistor from the pin, as the ECCII's wiring adds it."""
     subckt = quad.subckt()
     numbers = {device: 0 for device in hbt_quad.DEVICES}
     unit_node = {}
@@ -184,10 +274,12 @@ def network_netlist(quad: HbtQuad, sheet: Sheet = TYPICAL) -> str:
         found = network(quad, net, sheet)
 
         def name(node: str) -> str:
-            return net if node == found.pin else f"{net}_{node}"
+            return net if node == found.pin and leads is None else f"{net}_{node}"
 
         for number, (a, b, resistance) in enumerate(found.resistors, 1):
             lines.append(f"R{net}_{number} {name(a)} {name(b)} {resistance:.6g}")
+        if leads is not None:
+            lines.append(f"R{net}_lead {net} {name(found.pin)} {leads[net]:.6g}")
     lines += [f".ends {quad.name}", ""]
     return "\n".join(lines)
 
@@ -203,29 +295,51 @@ def simulated_k(folder: Path, quad_netlist: str, kratio: float, root: Path = ROO
     return k_bench.simulated_k(folder, "\n".join([quad_netlist, *others]), kratio, root)
 
 
-def second_simulation(folder: Path, kratio: float, sheet: Sheet = TYPICAL,
-                      root: Path = ROOT) -> tuple[float, float, float]:
-    """k with the committed gain_quad, k with its emitter networks, and the hand calculation's k / k_0."""
+def eccii_block() -> RowBlock:
+    from ..blocks import eccii_layout
+    from ..library import cells
+
+    return eccii_layout.block(cells()["eccii"])
+
+
+def second_simulation(folder: Path, kratio: float, sheet: Sheet = TYPICAL, root: Path = ROOT,
+                      eccii: bool = False) -> tuple[float, float, float]:
+    """k with the committed gain_quad, k with its emitter networks (and with eccii, the ECCII's leads as well),
+    and the hand calculation's k / k_0."""
     from ..library import cells
 
     quad = cells()["gain_quad"]
     plain = (root / "cells" / "gain_quad.spice").read_text()
     k_plain = simulated_k(folder / "plain", plain, kratio, root)
-    k_network = simulated_k(folder / "network", network_netlist(quad, sheet), kratio, root)
-    return k_plain, k_network, loop_factor(resistances(quad, sheet), kratio, 27.0)
+    if eccii:
+        block = eccii_block()
+        leads = {port: lead.total for port, lead in eccii_leads(block, sheet).items()}
+        netlist, found = network_netlist(quad, sheet, leads), eccii_resistances(block, sheet)
+    else:
+        netlist, found = network_netlist(quad, sheet), resistances(quad, sheet)
+    k_network = simulated_k(folder / "network", netlist, kratio, root)
+    return k_plain, k_network, loop_factor(found, kratio, 27.0)
 
 
 def report(quad: HbtQuad, kratios: Sequence[float] = (0.5, 1.0, 2.0),
-           temperatures: Sequence[float] = (-40.0, 27.0, 125.0)) -> str:
+           temperatures: Sequence[float] = (-40.0, 27.0, 125.0), block: RowBlock | None = None) -> str:
     lines = [f"{quad.name}: {quad.units} units per device, emitter track resistance from the drawn geometry"]
-    for sheet in (TYPICAL, HIGH):
-        found = resistances(quad, sheet)
-        lines.append(f"{sheet.name} ({sheet.metal * 1000:g} mohm/sq, {sheet.via:g} ohm a via): "
-                     + ", ".join(f"R_{net} = {value:.4f} ohm" for net, value in found.items()))
-        for celsius in temperatures:
-            factors = ", ".join(f"k {kratio:g}: {100 * (loop_factor(found, kratio, celsius) - 1):+.4f} %"
-                                for kratio in kratios)
-            lines.append(f"  {celsius:g} C: {factors}")
+    cases = [(quad.name, lambda sheet: resistances(quad, sheet))]
+    if block is not None:
+        cases.append((f"{quad.name} in {block.name}", lambda sheet: eccii_resistances(block, sheet)))
+    for title, calculate in cases:
+        for sheet in (TYPICAL, HIGH):
+            found = calculate(sheet)
+            lines.append(f"{title}, {sheet.name} ({sheet.metal * 1000:g} mohm/sq, {sheet.via:g} ohm a via): "
+                         + ", ".join(f"R_{net} = {value:.4f} ohm" for net, value in found.items()))
+            if title != quad.name:
+                leads = eccii_leads(block, sheet)
+                lines.append("  leads (riser + vias + track): " + ", ".join(
+                    f"{port} {lead.riser:.4f} + {lead.vias:.4f} + {lead.track:.4f}" for port, lead in leads.items()))
+            for celsius in temperatures:
+                factors = ", ".join(f"k {kratio:g}: {100 * (loop_factor(found, kratio, celsius) - 1):+.4f} %"
+                                    for kratio in kratios)
+                lines.append(f"  {celsius:g} C: {factors}")
     return "\n".join(lines) + "\n"
 
 
@@ -234,13 +348,15 @@ def main(argv: Sequence[str] | None = None) -> int:
     parser.add_argument("--simulate", type=Path, metavar="FOLDER",
                         help="also run bench k at tt with and without the networks, in FOLDER")
     parser.add_argument("--kratio", type=float, action="append", help="kratio of the simulation (repeatable)")
+    parser.add_argument("--eccii", action="store_true", help="simulate with the ECCII's leads as well")
     arguments = parser.parse_args(argv)
     from ..library import cells
 
-    sys.stdout.write(report(cells()["gain_quad"]))
+    sys.stdout.write(report(cells()["gain_quad"], block=eccii_block()))
     if arguments.simulate:
         for kratio in arguments.kratio or [2.0]:
-            k_plain, k_network, factor = second_simulation(arguments.simulate / f"kratio_{kratio:g}", kratio)
+            k_plain, k_network, factor = second_simulation(arguments.simulate / f"kratio_{kratio:g}", kratio,
+                                                           eccii=arguments.eccii)
             ratio = k_network / k_plain
             print(f"kratio {kratio:g}, tt, 27 C: k {k_plain:.6f} without the tracks, {k_network:.6f} with them; "
                   f"simulated k / k_0 - 1 = {100 * (ratio - 1):+.4f} %, calculated {100 * (factor - 1):+.4f} %, "

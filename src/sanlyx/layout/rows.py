@@ -177,8 +177,8 @@ class Macro:
     def net(self, port: str) -> str:
         return dict(self.nets)[port]
 
-    def pins(self) -> list[tuple[str, str, tuple[float, float, float, float]]]:
-        """(net, metal, box) of every port shape: Metal4 pins at the top, Metal1 rings."""
+    def port_pins(self) -> list[tuple[str, str, tuple[float, float, float, float]]]:
+        """(port, metal, box) of every port shape in the cell's own frame: Metal4 pins at the top, Metal1 rings."""
         found = []
         x0, y0 = self.origin
         for port, metals in sorted(self.abstract["pins"].items()):
@@ -186,8 +186,12 @@ class Macro:
                 top = max(boxes, key=lambda item: (item.top, item.width()))
                 box = (top.left * kit.DBU - x0, top.bottom * kit.DBU - y0, top.right * kit.DBU - x0,
                        top.top * kit.DBU - y0)
-                found.append((self.net(port), metal, tuple(round_um(value) for value in box)))
+                found.append((port, metal, tuple(round_um(value) for value in box)))
         return found
+
+    def pins(self) -> list[tuple[str, str, tuple[float, float, float, float]]]:
+        """(net, metal, box) of every port shape."""
+        return [(self.net(port), metal, box) for port, metal, box in self.port_pins()]
 
     def metal5(self) -> list[tuple[float, float]]:
         """x ranges of the cell's Metal5, which a spine must not cross."""
@@ -347,6 +351,14 @@ def mos_columns(item: Mos, x: float) -> tuple[float, float]:
     drain_x = min((unit.column(index) for index in drains), key=lambda value: abs(value - centre))
     tap_x = min((unit.column(index) for index in sources), key=lambda value: abs(value - centre))
     return drain_x, tap_x
+
+
+def via_array(width: float, track_width: float) -> tuple[int, int]:
+    """Columns and rows of the vias that join a pin of the given width to a track of the given width."""
+    count = max(1, int((width - 0.3) / VIA_PITCH) + 1)
+    # Three rows at most, so that the array needs no wider spacing (V3.b1)
+    rows = min(3, max(1, int((track_width - 0.2) / VIA_PITCH) + 1))
+    return count, rows
 
 
 def order(nets: list[str]) -> list[str]:
@@ -744,10 +756,7 @@ class RowBlock(Generator):
 
     @staticmethod
     def _via_row(cell: db.Cell, lower: str, left: float, right: float, track: Track) -> None:
-        width = right - left
-        count = max(1, int((width - 0.3) / VIA_PITCH) + 1)
-        # Three rows at most, so that the array needs no wider spacing (V3.b1)
-        rows = min(3, max(1, int((track.width - 0.2) / VIA_PITCH) + 1))
+        count, rows = via_array(right - left, track.width)
         for column in range(count):
             for row in range(rows):
                 vx = snap((left + right) / 2 + (column - (count - 1) / 2) * VIA_PITCH)

@@ -18,22 +18,19 @@ The library is proved on the electronically tunable second-order filter of the E
 | hv_ppair | `mos_array.MosArray` | sg13_hv_pmos differential pair, ABBA over BAAB | 401 |
 | rppd_array8 | `res_array.ResArray` | eight interdigitated 25 kOhm rppd resistors (R1 to R8 of the biquad) | 2062 |
 | cmim_array2 | `cap_array.CapArray` | two 42 pF cap_cmim capacitors from 16 units each, common centroid (C1 and C2 of the biquad) | 74740 |
+| eccii, eccii_minus | `sanlyx.blocks.eccii.Eccii` | the ECCII+ and ECCII- at 3.3 V: a complementary-input, class-AB, Miller-compensated follower from Y to X, cascoded copies of its output devices, the translinear gain cell on gain_quad and 1:2 output mirrors with regulated cascodes; `polarity` picks +1 or -1. One column of 131.4 um by 518.205 um, the same for both polarities, with Y, X and Z at the bottom edge and IA1, IA2, IB and IF at the top | 68092 |
 
 The generators are in `sanlyx.primitives`. Every cell above passes DRC, LVS, PEX and LEF in `signoff run`, and the areas are the figures of that run. signoff's LVS needs at least one device in a schematic, so each ring is signed off around one device of the kind that it guards. Other generators call `draw_ring` to put the same ring around their own contents.
 
-Cells that exist as schematics only, judged by signoff on the schematic (`layout = ""` in signoff/sanlyx.toml) until their layouts are drawn:
+The ECCII's layout is judged on its extracted netlist: `make pex` (which `make test` runs before signoff) has signoff extract eccii and eccii_minus with wiring capacitance, and `python3 -m sanlyx.extraction` joins the fingers that the layout draws for each schematic MOS into one instance again and passes `selft=0` to every npn13G2, as the schematic does. The joined netlists in build/pex/ are what the spec rows of both cells simulate (`extracted` in signoff/sanlyx.toml). Joined, bench k at tt took about as long as on the schematic (9.4 s against 9.5 s, one run each on 2026-12-25); Magic's netlist as written took 24 to 28 s. Extraction with wire resistance (`parasitics = "rc"`) could not serve these cells: Magic cut every MOS finger onto a node of its own and gave the quad's emitter net resistances that its drawn 4 um metal does not have, and bench k found no operating point on that netlist. The tool rows of signoff/pending say what was seen, and the resistance of the quad's emitter tracks and of the ECCII's leads to them enters the k budget by hand calculation (under hbt_quad below).
 
-| cell | generator | contents |
-|---|---|---|
-| eccii, eccii_minus | `sanlyx.blocks.eccii.Eccii` | the ECCII+ and ECCII- at 3.3 V: a complementary-input, class-AB, Miller-compensated follower from Y to X, cascoded copies of its output devices, the translinear gain cell on gain_quad and 1:2 output mirrors with regulated cascodes; `polarity` picks +1 or -1 |
-
-The ECCII's benches are in benches/ and in signoff/sanlyx.toml, each for both cells: `k` (the DC slope of i_z over i_x with X into 25 kOhm, at I_B / I_A = 0.5, 1 and 2 and Y at VCM - 0.8, VCM and VCM + 0.8 V), `eccii_ac` (the follower's unity-gain bandwidth and phase margin into 25 kOhm and open, r_x, r_z over Z's range, and the delay tau with X into 25 kOhm and into 12.5 kOhm, which split it into tau0 at zero load and the capacitance C_x at X whose current the copies pass on), `eccii_range` (DC sweeps of Y, X and Z over VCM +/- 1.4 V, post-processed into the terminal range and its margin), `eccii_hd2` (HD2 of i_z at 25 uA peak and 15 kHz from one coherent period after half a period of settling), `eccii_op` (the largest npn13G2 collector-emitter voltage, the base-current replica's included, at k = 0, 0.5, 1 and 2, the supply current at k = 0, 1 and 2, and the Y-X and Z offsets), `eccii_off` (code 0: supply current and the currents into Y and Z) and `cascode_loops` (a command bench that breaks each regulated cascode of the Z mirrors at its gate and reads the loop gain by double injection). Each ECCII- deck is written from its ECCII+ deck by `python3 -m sanlyx.decks`; run it after you edit a deck, because a test compares them. Every simulation runs with one thread and `reltol=1e-5` (the `[spice]` table of the configuration), because at the default 1e-3 the DC slope of k moved by a few tenths of a percent between neighbouring points. The package `sanlyx.analysis` holds the scripts that benches post-process with: `fft` (HD2, HD3 and THD of a coherent record that ngspice wrote with `wrdata`), `terminal_range` (the terminal range and its margin against the required range at SIGNOFF_TEMP) and `loop_gain` (Middlebrook's combination of the two injections and the phase margin). `python3 -m sanlyx.datasheet` writes doc/eccii.rst from a sign-off run's spec/ folder.
+The ECCII's benches are in benches/ and in signoff/sanlyx.toml, each for both cells: `k` (the DC slope of i_z over i_x with X into 25 kOhm, at I_B / I_A = 0.5, 1 and 2 and Y at VCM - 0.8, VCM and VCM + 0.8 V, and with Y at VCM the Z offset, i_z interpolated to i_x = 0, whose Monte Carlo samples are the Z offset sigma rows), `eccii_ac` (the follower's unity-gain bandwidth and phase margin into 25 kOhm and open, r_x, r_z over Z's range, and the delay tau with X into 25 kOhm and into 12.5 kOhm, which split it into tau0 at zero load and the capacitance C_x at X whose current the copies pass on), `eccii_range` (DC sweeps of Y, X and Z over VCM +/- 1.4 V, post-processed into the terminal range and its margin), `eccii_hd2` (HD2 of i_z at 25 uA peak and 15 kHz from one coherent period after half a period of settling), `eccii_op` (the largest npn13G2 collector-emitter voltage, the base-current replica's included, at k = 0, 0.5, 1 and 2, the supply current at k = 0, 1 and 2, and the Y-X offset and the Z offset with X open, without mismatch), `eccii_off` (code 0: supply current and the currents into Y and Z) and `cascode_loops` (a command bench that breaks each regulated cascode of the Z mirrors at its gate and reads the loop gain by double injection). Each ECCII- deck is written from its ECCII+ deck by `python3 -m sanlyx.decks`; run it after you edit a deck, because a test compares them. Every simulation runs with one thread and `reltol=1e-5` (the `[spice]` table of the configuration), because at the default 1e-3 the DC slope of k moved by a few tenths of a percent between neighbouring points. The package `sanlyx.analysis` holds the scripts that benches post-process with: `fft` (HD2, HD3 and THD of a coherent record that ngspice wrote with `wrdata`), `terminal_range` (the terminal range and its margin against the required range at SIGNOFF_TEMP) and `loop_gain` (Middlebrook's combination of the two injections and the phase margin). `python3 -m sanlyx.datasheet` writes doc/eccii.rst from a sign-off run's spec/ folder.
 
 gain_quad and the cascode replica of the ECCII pass `selft=0` to the kit's npn13G2, which takes its thermal node out of the model. No unit of the quad dissipates more than 3 uW (about 30 mK of self-heating), while the thermal nodes of 484 instances made the DC solution take minutes of gmin stepping at some corners. hbt_quad keeps the kit's default.
 
 `make gain-cell` runs the gain-cell study (300 fixed-seed Monte Carlo samples at 24, 48 and 96 units per device, three at a time; its last run, at 24, 48, 96 and 128 units four at a time while other runs shared the machine, spent 79 minutes of wall time in the Monte Carlo runs, as doc/gain_cell.rst records, so it is not part of `make test`); doc/gain_cell.rst holds its table and the count chosen. `make mismatch-groups` runs the same testbench over 40 seeds with the mismatch of one device group at a time and writes doc/mismatch_groups.rst, which shows where the HD2 and Z offset spread comes from; its last run, four jobs at a time while other runs shared the machine, took 83 minutes.
 
-Everything else of the specification (the ECCII's layout, the bias block, the biquad and its benches) is not built yet. Each such part is a row of `signoff/pending`, which CI prints.
+Everything else of the specification (the bias block, the biquad and its benches) is not built yet. Each such part is a row of `signoff/pending`, which CI prints.
 
 ## Hand analysis and the reference model
 
@@ -85,7 +82,7 @@ The units of each device are placed in pairs mirrored through the array centre, 
 
 Ports are on Metal4 spines at the top edge. Each row of units has one Metal3 track for each net, and each unit reaches its tracks through Metal2. `emitter_ratio_a` sets the emitter count of device A against the others (1 by default). The units of A that it leaves out stay in the array as dummies, so the centroid does not move. `spine_width` widens the spines (0.38 um by default, with one Via3 onto each track, and a row of vias at 0.41 um pitch when wider).
 
-The spines and tracks carry each device's whole emitter current, and their resistance adds to the emitters in the translinear loop. Equal resistances cancel at k = 1, where the four devices carry equal currents, but not at k = 0.5 or 2. Magic's extraction gives the wires of a cell of npn13G2 no resistance, so `python3 -m sanlyx.analysis.track_resistance` works the emitter networks out from the widths and lengths that the generator draws, at the typical and high-end sheet and via resistances of the kit's Magic extraction rules, and gives k / k_0 = (1 + I_d R_d / V_T) / (1 + I_o R_o / V_T), with I_d = 25 uA in each diode and I_o = k x 25 uA in each output device. With `--simulate FOLDER` it also runs bench k at tt with the networks drawn into gain_quad as resistors. gain_quad has 4 um spines, which bring the emitter tracks to 1.40 to 1.53 ohm a device (typical) and k at k = 2 to 0.15 % low at 27 C and 0.24 % low at -40 C with the high-end values; the 0.38 um spines came to about 12 ohm and 1.5 % at -40 C. At k = 2 and tt the second simulation read -0.143 % against -0.147 % calculated, and at k = 0.5 +0.065 % against +0.067 % (2026-12-25).
+The spines and tracks carry each device's whole emitter current, and their resistance adds to the emitters in the translinear loop. Equal resistances cancel at k = 1, where the four devices carry equal currents, but not at k = 0.5 or 2. Magic's extraction gives the wires of a cell of npn13G2 no resistance, so `python3 -m sanlyx.analysis.track_resistance` works the emitter networks out from the widths and lengths that the generator draws, at the typical and high-end sheet and via resistances of the kit's Magic extraction rules, and gives k / k_0 = (1 + I_d R_d / V_T) / (1 + I_o R_o / V_T), with I_d = 25 uA in each diode and I_o = k x 25 uA in each output device. With `--simulate FOLDER` it also runs bench k at tt with the networks drawn into gain_quad as resistors. gain_quad has 4 um spines, which bring the emitter tracks to 1.40 to 1.53 ohm a device (typical) and k at k = 2 to 0.15 % low at 27 C and 0.24 % low at -40 C with the high-end values; the 0.38 um spines came to about 12 ohm and 1.5 % at -40 C. At k = 2 and tt the second simulation read -0.143 % against -0.147 % calculated, and at k = 0.5 +0.065 % against +0.067 % (2026-12-25). In the ECCII each emitter pin also has a lead to where its partner's current joins it: the Metal4 pin taken up into its channel, the Via3 array onto its 4 um Metal3 track, and for EA and EC the track as far as EB's and ED's pin. The report gives them from the plan that draws the cell, 0.75 to 1.15 ohm at typical values, which put k at k = 2 0.25 % low at 27 C (0.44 % at -40 C with the high-end values); `--eccii` simulates with them as well, and at k = 2 and tt read -0.245 % against -0.252 % calculated (2026-12-25). Beyond the join each track carries only the pair's bias sum, which shifts both emitters alike.
 
 ### Guard rings
 
@@ -111,6 +108,12 @@ The gm/I figures come from ngspice at tt and 27 C with the kit's models.
 ### Capacitor arrays
 
 `CapArray` builds M capacitors from equal cap_cmim units in a common-centroid grid, with a ring of dummy units on the edge whose plates are tied to VSS. cmim_array2 holds C1 and C2, 16 units of 29.5 um by 59.16 um each (41.999 pF per capacitor at cap typ). Its ports are C1T C1B C2T C2B VSS, with T the top plate. Every cap_cmim line of the schematic gives the top plate first, as the LVS expects.
+
+### Row blocks and the ECCII's layout
+
+`sanlyx.layout.rows.RowBlock` places a cell as bands stacked upwards: rows of MOS units (`Mos`, sg13_hv_nmos or sg13_hv_pmos PCells fingered and contacted by the generator), a row of npn13G2 units (`Npn`) or library cells (`Macro`, whose Metal4 pins sit on their top edge). Every MOS or npn13G2 band has its own ring (a substrate ring for NMOS and npn13G2, an n-well ring for PMOS), and neighbouring rings of one kind share their edge. Between two bands runs a channel of Metal3 tracks, one for each net that the band below sends up or the band above takes down, each only as long as its connections. A net that reaches more than one channel, or a port, gets a Metal5 spine through Via3 and Via4 at each of its tracks, at a free place on a 0.8 um grid nearest the middle of its connections. VSS and VDD tracks end on Metal2 bars over the rings' left and right sides. Ports are Metal5 pins at the bottom edge or, for `top_ports`, at the top, and the rails are pinned on their bars at the top. `Macro(wide=True)` takes the tracks of a cell's Metal4 pins at the pins' width, up to 4 um, for pins that carry signal current. `sanlyx.layout.mim.MimCap` is one cap_cmim with both plates on Metal4 pins at its top, for a row block.
+
+`sanlyx.blocks.eccii_layout` lays the ECCII out on a row block of 129.3 um inside the rings, the width of gain_quad's ring: at the bottom the follower's input pairs (hv_npair, hv_ppair) and the two Miller capacitors, then the follower's NMOS and PMOS rows alternating, so that its folded-cascode nodes cross one channel each, then the rest of the NMOS, the seven npn13G2 of the cascode replica and the cascodes, gain_quad, and the PMOS mirrors at the top. Each schematic MOS is split into fingers of at most 10 um (`fingers_of`), and the units of a row are ordered so that each shares the most nets with the few before it. eccii_minus takes the places and spines of eccii by device name, so both cells have one size and one set of pins.
 
 ## Layout checks
 
