@@ -204,6 +204,25 @@ def test_leads_refuse_a_block_without_one_quad():
         tr.quad_of(block)
 
 
+def test_leads_refuse_a_track_with_another_way_out(eccii_block, monkeypatch):
+    # A device tapping the ED track between the pins would take a share of the pair's current there, so the
+    # join rule would no longer hold: the calculation must refuse the plan
+    from sanlyx.layout.rows import RowBlock
+
+    plain = RowBlock._taps
+
+    def with_extra(self, bands):
+        taps = plain(self, bands)
+        for (channel, net, upper), xs in taps.items():
+            if net == "ED" and not upper and len(xs) == 4:
+                taps[(channel, net, upper)] = xs + [min(xs) + 5.0]
+        return taps
+
+    monkeypatch.setattr(RowBlock, "_taps", with_extra)
+    with pytest.raises(ValueError, match="must leave by its spine alone; it has 1 other"):
+        tr.eccii_leads(eccii_block)
+
+
 def test_eccii_leads_agree_with_a_second_simulation(tmp_path):
     # Bench k at tt with the quad's networks and the ECCII's leads as resistors, against the committed netlist
     k_plain, k_network, factor = tr.second_simulation(tmp_path, 2.0, eccii=True)
