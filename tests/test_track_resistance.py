@@ -182,7 +182,7 @@ def test_leads_follow_the_drawn_layout(eccii_block):
     boxes = {port: box for port, metal, box in item.port_pins() if metal == "Metal4"}
     for port in tr.EMITTERS:
         box = boxes[port]
-        track = eccii_block._track(placed.index + 1, item.net(port), False)
+        track = eccii_block.track(placed.index + 1, item.net(port), False)
         left, right = x + box[0] + shift_x, x + box[2] + shift_x
         bottom, top = placed.y + (box[1] + box[3]) / 2 + shift_y, track.y + shift_y
         riser = db.Region(db.Box(round(left / dbu), round(bottom / dbu), round(right / dbu), round(top / dbu)))
@@ -209,7 +209,7 @@ def test_leads_refuse_a_track_with_another_way_out(eccii_block, monkeypatch):
     # join rule would no longer hold: the calculation must refuse the plan
     from sanlyx.layout.rows import RowBlock
 
-    plain = RowBlock._taps
+    plain = RowBlock.taps
 
     def with_extra(self, bands):
         taps = plain(self, bands)
@@ -218,7 +218,7 @@ def test_leads_refuse_a_track_with_another_way_out(eccii_block, monkeypatch):
                 taps[(channel, net, upper)] = xs + [min(xs) + 5.0]
         return taps
 
-    monkeypatch.setattr(RowBlock, "_taps", with_extra)
+    monkeypatch.setattr(RowBlock, "taps", with_extra)
     with pytest.raises(ValueError, match="must leave by its spine alone; it has 1 other"):
         tr.eccii_leads(eccii_block)
 
@@ -231,3 +231,18 @@ def test_eccii_leads_agree_with_a_second_simulation(tmp_path):
           f"{100 * (ratio - 1):+.4f} %, calculated {100 * (factor - 1):+.4f} %")
     assert math.isclose(ratio, factor, rel_tol=1e-3)
     assert ratio < tr.loop_factor(tr.resistances(tr.quad_of(tr.eccii_block()), tr.TYPICAL), 2.0, 27.0)
+
+
+def test_leads_refuse_a_track_below_its_pin(eccii_block, monkeypatch):
+    # A track at or below the pin's middle leaves no riser to measure; the calculation must refuse it
+    from sanlyx.layout.rows import RowBlock, Track
+
+    placed = tr.placed_quad(eccii_block)[0]
+    pin_middle = placed.y + 138.38
+
+    def low(self, channel, net, upper):
+        return Track(net, pin_middle - 5.0, 4.0)
+
+    monkeypatch.setattr(RowBlock, "track", low)
+    with pytest.raises(ValueError, match="lies below the pin"):
+        tr.eccii_leads(eccii_block)

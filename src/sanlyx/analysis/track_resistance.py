@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import k_bench
-from ..layout.rows import Macro, RowBlock, via_array
+from ..layout.rows import Macro, Placed, RowBlock, via_array
 from ..primitives import hbt_quad
 from ..primitives.hbt_quad import HbtQuad
 
@@ -186,14 +186,19 @@ def apart(pin: float, partner: float, exit_x: float) -> float:
     return 0.0
 
 
-def eccii_leads(block: RowBlock, sheet: Sheet = TYPICAL) -> dict[str, Lead]:
-    """The lead of each emitter pin of the quad in an ECCII's layout, from the plan that draws it."""
-    plan = block.plan
-    found = [(placed, item, x) for placed in plan.bands for item, x in zip(placed.band.items, placed.xs)
+def placed_quad(block: RowBlock) -> tuple[Placed, Macro, float]:
+    """The band, the item and the x of the one gain quad that the block places."""
+    found = [(placed, item, x) for placed in block.plan.bands for item, x in zip(placed.band.items, placed.xs)
              if isinstance(item, Macro) and item.generator.name == QUAD_CELL]
     if len(found) != 1:
         raise ValueError(f"{block.name} holds {len(found)} instances of {QUAD_CELL}, where the leads need one")
-    placed, item, x = found[0]
+    return found[0]
+
+
+def eccii_leads(block: RowBlock, sheet: Sheet = TYPICAL) -> dict[str, Lead]:
+    """The lead of each emitter pin of the quad in an ECCII's layout, from the plan that draws it."""
+    plan = block.plan
+    placed, item, x = placed_quad(block)
     boxes = {port: box for port, metal, box in item.port_pins() if metal == "Metal4"}
     missing = [port for port in EMITTERS if port not in boxes]
     if missing:
@@ -201,7 +206,7 @@ def eccii_leads(block: RowBlock, sheet: Sheet = TYPICAL) -> dict[str, Lead]:
     centre = {port: x + (boxes[port][0] + boxes[port][2]) / 2 for port in EMITTERS}
     spines = dict(plan.spines)
     channel = placed.index + 1
-    taps = block._taps(plan.bands)
+    taps = block.taps(plan.bands)
     leads = {}
     for port in EMITTERS:
         net, partner = item.net(port), PARTNERS[port]
@@ -215,7 +220,7 @@ def eccii_leads(block: RowBlock, sheet: Sheet = TYPICAL) -> dict[str, Lead]:
         if others or net not in spines:
             raise ValueError(f"the track of {net} above {item.name} must leave by its spine alone; it has "
                              f"{len(others)} other connections and {'a' if net in spines else 'no'} spine")
-        track = block._track(channel, net, False)
+        track = block.track(channel, net, False)
         box = boxes[port]
         width = box[2] - box[0]
         rise = track.y - (placed.y + (box[1] + box[3]) / 2)
@@ -229,11 +234,10 @@ def eccii_leads(block: RowBlock, sheet: Sheet = TYPICAL) -> dict[str, Lead]:
 
 def quad_of(block: RowBlock) -> HbtQuad:
     """The gain quad that the block places."""
-    quads = [item.generator for band in block.bands for item in band.items
-             if isinstance(item, Macro) and item.generator.name == QUAD_CELL]
-    if len(quads) != 1 or not isinstance(quads[0], HbtQuad):
-        raise ValueError(f"{block.name} holds {len(quads)} instances of {QUAD_CELL}, where the leads need one")
-    return quads[0]
+    quad = placed_quad(block)[1].generator
+    if not isinstance(quad, HbtQuad):
+        raise ValueError(f"{block.name} places a {QUAD_CELL} that is not an HbtQuad")
+    return quad
 
 
 def eccii_resistances(block: RowBlock, sheet: Sheet) -> dict[str, float]:
@@ -324,16 +328,14 @@ def second_simulation(folder: Path, kratio: float, sheet: Sheet = TYPICAL, root:
 def report(quad: HbtQuad, kratios: Sequence[float] = (0.5, 1.0, 2.0),
            temperatures: Sequence[float] = (-40.0, 27.0, 125.0), block: RowBlock | None = None) -> str:
     lines = [f"{quad.name}: {quad.units} units per device, emitter track resistance from the drawn geometry"]
-    cases = [(quad.name, lambda sheet: resistances(quad, sheet))]
-    if block is not None:
-        cases.append((f"{quad.name} in {block.name}", lambda sheet: eccii_resistances(block, sheet)))
-    for title, calculate in cases:
+    for within in (None, block) if block is not None else (None,):
+        title = quad.name if within is None else f"{quad.name} in {within.name}"
         for sheet in (TYPICAL, HIGH):
-            found = calculate(sheet)
+            found = resistances(quad, sheet) if within is None else eccii_resistances(within, sheet)
             lines.append(f"{title}, {sheet.name} ({sheet.metal * 1000:g} mohm/sq, {sheet.via:g} ohm a via): "
                          + ", ".join(f"R_{net} = {value:.4f} ohm" for net, value in found.items()))
-            if title != quad.name:
-                leads = eccii_leads(block, sheet)
+            if within is not None:
+                leads = eccii_leads(within, sheet)
                 lines.append("  leads (riser + vias + track): " + ", ".join(
                     f"{port} {lead.riser:.4f} + {lead.vias:.4f} + {lead.track:.4f}" for port, lead in leads.items()))
             for celsius in temperatures:

@@ -491,13 +491,13 @@ class RowBlock(Generator):
                 top = round_um(snap((channel.bottom + channel.top) / 2 - RING_WIDTH / 2))
             final.append(dataclasses.replace(item, ring=(round_um(bottom), round_um(top))))
 
-        taps = self._taps(tuple(final))
+        taps = self.taps(tuple(final))
         spines = self._spines(tuple(final), tuple(channels), taps)
         reach = self._reach(tuple(channels), taps, spines)
         return Plan(tuple(final), tuple(channels), spines, self.inner_width,
                     channels[0].bottom - EDGE, channels[-1].top + EDGE, reach)
 
-    def _taps(self, bands: tuple[Placed, ...]) -> dict[tuple[int, str, bool], list[float]]:
+    def taps(self, bands: tuple[Placed, ...]) -> dict[tuple[int, str, bool], list[float]]:
         """x of every riser or pin that lands on a track: (channel, net, upper) to a list of x."""
         taps: dict[tuple[int, str, bool], list[float]] = {}
 
@@ -655,7 +655,7 @@ class RowBlock(Generator):
         cell.transform(db.Trans(-nm(left), -nm(plan.bottom)))
         return cell
 
-    def _track(self, channel: int, net: str, upper: bool) -> Track:
+    def track(self, channel: int, net: str, upper: bool) -> Track:
         tracks = self.plan.channels[channel].upper if upper else self.plan.channels[channel].lower
         for track in tracks:
             if track.net == net:
@@ -717,9 +717,9 @@ class RowBlock(Generator):
         # Drain and gate up, source down
         drain_x, tap_x = mos_columns(item, x)
         above, below = placed.index + 1, placed.index
-        riser(cell, drain_x, middle, self._track(above, item.drain, False).y, from_metal1=False)
-        riser(cell, tap_x, top + mos.GATE_VIA, self._track(above, item.gate, False).y)
-        riser(cell, tap_x, y + mos.SOURCE_VIA, self._track(below, item.source, True).y)
+        riser(cell, drain_x, middle, self.track(above, item.drain, False).y, from_metal1=False)
+        riser(cell, tap_x, top + mos.GATE_VIA, self.track(above, item.gate, False).y)
+        riser(cell, tap_x, y + mos.SOURCE_VIA, self.track(below, item.source, True).y)
 
     def _draw_npn(self, cell: db.Cell, item: Npn, x: float, placed: Placed) -> None:
         y = placed.y
@@ -729,7 +729,7 @@ class RowBlock(Generator):
         rect(cell, "Metal1", x + 0.9, y - 1.26, x + 1.75, y - 1.02)
         above = placed.index + 1
         for terminal, net in zip(hbt.TERMINALS, (item.collector, item.base, item.emitter)):
-            riser(cell, x + hbt.CHANNEL_X[terminal], y + hbt.TERMINAL_Y[terminal], self._track(above, net, False).y,
+            riser(cell, x + hbt.CHANNEL_X[terminal], y + hbt.TERMINAL_Y[terminal], self.track(above, net, False).y,
                   from_metal1=terminal != "E")
 
     def _draw_macro(self, cell: db.Cell, item: Macro, x: float, placed: Placed) -> None:
@@ -743,7 +743,7 @@ class RowBlock(Generator):
         above = placed.index + 1
         for net, metal, box in item.pins():
             left, bottom, right, top = (x + box[0], placed.y + box[1], x + box[2], placed.y + box[3])
-            track = self._track(above, net, False)
+            track = self.track(above, net, False)
             if metal == "Metal4":
                 # Take the pin up into the channel at its full width
                 rect(cell, "Metal4", left, top - 0.5, right, track.y + track.width / 2)
