@@ -31,7 +31,7 @@ hand-analysis:
 views:
 	$(PYTHON) -m sanlyx build
 
-test: all pytest checks agreement signoff
+test: all pex pytest checks agreement signoff
 
 pytest:
 	$(PYTHON) -m pytest -q
@@ -45,14 +45,20 @@ checks: all
 agreement:
 	$(PYTHON) benches/agreement.py
 
-# Extract the ECCIIs with Magic, then join each MOS's fingers for the netlists that signoff simulates
+# Extract the ECCIIs with Magic once, then write the two netlists that signoff simulates: the corner form for
+# sanlyx.toml, with parallel npn13G2 units joined, and the units form for the Monte Carlo rows of sanlyx_mc.toml
 pex: all
 	signoff extract signoff/sanlyx.toml $(ECCII_CELLS) -D eccii_pex= -D eccii_minus_pex= --to build/extracted
 	for cell in $(ECCII_CELLS); do \
-	    $(PYTHON) -m sanlyx.extraction build/extracted/$$cell.spice build/pex/$$cell.spice --cell $$cell || exit 1; done
+	    $(PYTHON) -m sanlyx.extraction build/extracted/$$cell.spice --cell $$cell \
+	        --corner build/pex/corner/$$cell.spice --units build/pex/units/$$cell.spice || exit 1; done
 
+# Sign off the corners, then the Monte Carlo rows; both run whole, and either failing fails the target
 signoff: all pex
-	signoff run signoff/sanlyx.toml | tee build/signoff.txt
+	status=0; \
+	signoff run signoff/sanlyx.toml | tee build/signoff.txt || status=1; \
+	signoff run signoff/sanlyx_mc.toml | tee build/signoff_mc.txt || status=1; \
+	exit $$status
 
 # Fix the gain quad's unit count from 300 Monte Carlo samples per count (outside CI; the last run, four counts four
 # jobs at a time, spent 79 minutes in Monte Carlo runs, as doc/gain_cell.rst records)

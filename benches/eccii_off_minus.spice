@@ -10,8 +10,12 @@ ECCII- at code 0: supply current and the leakage of Y and Z
 * gave no figure for eccii_minus at tt within 400 s at 1 TOhm, while at 100 GOhm every OP of both
 * polarities converged at all five corners (scratch runs, 2026-12-25). The shunts' own current shows in
 * idd_off_ua (about 16 nA) and in iy_off_na (58 and 238 pA), so each figure is an upper bound.
-* Each figure is a separate OP, because a DC sweep from one point to the next fell back to gmin and
-* source stepping at most points at fast_hot and did not finish in 10 minutes.
+* The levels are reached in one slow transient from the OP at VCM, each held 10 ms and read at the end
+* of its hold, because separate OPs at the levels, or DC sweeps that start with an OP of their own,
+* failed at random points of the corner netlists (every node NaN after gmin, source and transient
+* stepping: eccii_minus at tt with Z at VCM + 1.25 V, at fast_hot with Z at VCM - 1.25 V, eccii at tt
+* with Y at VCM - 1 V). Where the OPs converged, the transient read the same figures within 0.5 %, and
+* its readings 5 ms before the end of each hold within 0.3 % of the end (scratch runs, 2026-12-25).
 * Currents are taken into the terminals, so i_y = i(vsy) and i_z = i(vsz).
 .param vcm = {vdd / 2}
 
@@ -19,39 +23,36 @@ vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
 vsdd vdd vddc 0
 
-vy yd 0 {vcm}
+vy yd 0 pwl(0 {vcm} 5m {vcm} 6m {vcm - 1} 16m {vcm - 1} 18m {vcm + 1} 28m {vcm + 1} 29m {vcm})
 vsy yd y 0
 xdut y x z ia1 ia2 ib if vddc 0 eccii_minus
 rx x vcm 25k
 vsz zs z 0
-vz zs 0 {vcm}
+vz zs 0 pwl(0 {vcm} 29m {vcm} 30m {vcm - 1.25} 40m {vcm - 1.25} 42.5m {vcm + 1.25} 52.5m {vcm + 1.25})
 
-.option noopiter rshunt=1e11
+.option rshunt=1e11
 .control
-let vc = @vcm[dc]
+tran 20u 52.5m
 
 * Supply current with Y and Z at VCM
-op
-let idd = i(vsdd) * 1e6
+meas tran idd_at find i(vsdd) at=5m
+let idd = idd_at * 1e6
 echo "idd_off_ua = $&idd"
 
 * Y input current at VCM - 1 V and VCM + 1 V
-foreach dy -1 1
-  let ylevel = vc + $dy
-  alter vy dc = $&ylevel
-  op
-  let iy = i(vsy) * 1e9
-  echo "iy_off_na = $&iy"
-end
-alter vy dc = $&vc
+meas tran iy_low find i(vsy) at=16m
+meas tran iy_high find i(vsy) at=28m
+let iy = iy_low * 1e9
+echo "iy_off_na = $&iy"
+let iy = iy_high * 1e9
+echo "iy_off_na = $&iy"
 
 * Z leakage at VCM - 1.25 V and VCM + 1.25 V
-foreach dz -1.25 1.25
-  let zlevel = vc + $dz
-  alter vz dc = $&zlevel
-  op
-  let iz = i(vsz) * 1e9
-  echo "iz_off_na = $&iz"
-end
+meas tran iz_low find i(vsz) at=40m
+meas tran iz_high find i(vsz) at=52.5m
+let iz = iz_low * 1e9
+echo "iz_off_na = $&iz"
+let iz = iz_high * 1e9
+echo "iz_off_na = $&iz"
 .endc
 .end

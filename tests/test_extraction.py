@@ -1,4 +1,4 @@
-"""Joining extracted fingers"""
+"""Corner and units netlists from Magic's extraction"""
 
 from __future__ import annotations
 
@@ -8,7 +8,9 @@ import pytest
 
 from sanlyx import extraction
 
-CASE = Path(__file__).resolve().parent / "cases" / "extracted_fingers.spice"
+CASES = Path(__file__).resolve().parent / "cases"
+CASE = CASES / "extracted_fingers.spice"
+UNITS = CASES / "extracted_units.spice"
 
 
 def converted() -> list[str]:
@@ -60,7 +62,7 @@ def test_capacitors_and_other_devices_pass_through():
 
 def test_totals_are_kept():
     _, counts = extraction.convert(CASE.read_text(), "cell")
-    assert counts == {"fingers": 6, "instances": 4, "npn": 2}
+    assert counts == {"fingers": 6, "instances": 4, "npn": 2, "npn_instances": 2, "dropped": 0}
 
 
 @pytest.mark.parametrize("damage, message", [
@@ -82,11 +84,107 @@ def test_wrong_cell_fails():
 
 
 def test_command_fails_on_a_missing_file(tmp_path, capsys):
-    assert extraction.main([str(tmp_path / "missing.spice"), str(tmp_path / "out.spice"), "--cell", "cell"]) == 1
-    assert not (tmp_path / "out.spice").exists()
-
-
-def test_command_writes_the_netlist(tmp_path):
     out = tmp_path / "out.spice"
-    assert extraction.main([str(CASE), str(out), "--cell", "cell"]) == 0
-    assert out.read_text().startswith("* cell, extracted by Magic through signoff extract")
+    assert extraction.main([str(tmp_path / "missing.spice"), "--cell", "cell", "--corner", str(out)]) == 1
+    assert "missing.spice" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_command_writes_nothing_from_a_garbled_netlist(tmp_path, capsys):
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(UNITS.read_text().replace("nx=2", "nx"))
+    corner, units = tmp_path / "corner.spice", tmp_path / "units.spice"
+    assert extraction.main([str(garbled), "--cell", "units", "--corner", str(corner), "--units", str(units)]) == 1
+    assert "'nx' is not key=value" in capsys.readouterr().err
+    assert not corner.exists() and not units.exists()
+
+
+def test_command_needs_a_form(tmp_path):
+    with pytest.raises(SystemExit):
+        extraction.main([str(CASE), "--cell", "cell"])
+
+
+def test_command_writes_both_forms(tmp_path):
+    corner, units = tmp_path / "corner.spice", tmp_path / "units.spice"
+    assert extraction.main([str(UNITS), "--cell", "units", "--corner", str(corner), "--units", str(units)]) == 0
+    assert corner.read_text().startswith("* units, extracted by Magic through signoff extract; corner netlist")
+    assert units.read_text().startswith("* units, extracted by Magic through signoff extract; units netlist")
+
+
+def test_an_unknown_form_is_refused():
+    with pytest.raises(ValueError, match="form 'joined'"):
+        extraction.convert(UNITS.read_text(), "units", "joined")
+
+
+# npn13G2 units
+def npn_lines(text: str) -> list[list[str]]:
+    return [line.split() for line in text.splitlines() if " npn13g2 " in line]
+
+
+def by_terminals(lines: list[list[str]]) -> dict[tuple, list[list[str]]]:
+    found: dict[tuple, list[list[str]]] = {}
+    for words in lines:
+        found.setdefault(tuple(words[1:5]), []).append(words)
+    return found
+
+
+def test_units_with_equal_nets_and_parameters_join_with_m():
+    text, counts = extraction.convert(UNITS.read_text(), "units")
+    lines = by_terminals(npn_lines(text))
+    joined = [words for words in lines[("C1", "B1", "E1", "VSS")] if "nx=1" in words]
+    assert joined == [["X10", "C1", "B1", "E1", "VSS", "npn13g2", "nx=1", "selft=0", "m=3"]]
+    assert counts["npn"] == 9 and counts["npn_instances"] == 6
+
+
+def test_a_unit_off_by_one_terminal_or_one_parameter_stays_apart():
+    lines = by_terminals(npn_lines(extraction.convert(UNITS.read_text(), "units")[0]))
+    assert lines[("C2", "B1", "E1", "VSS")] == [["X13", "C2", "B1", "E1", "VSS", "npn13g2", "nx=1", "selft=0"]]
+    other = [words for words in lines[("C1", "B1", "E1", "VSS")] if "nx=2" in words]
+    assert other == [["X14", "C1", "B1", "E1", "VSS", "npn13g2", "nx=2", "selft=0"]]
+
+
+def test_equal_values_in_other_spellings_join():
+    lines = by_terminals(npn_lines(extraction.convert(UNITS.read_text(), "units")[0]))
+    assert len(lines[("B1", "B1", "E1", "VSS")]) == 1
+    assert "m=2" in lines[("B1", "B1", "E1", "VSS")][0]
+
+
+def test_groups_in_either_order_give_the_same_netlist():
+    text = UNITS.read_text().splitlines()
+    first = [line for line in text if line.startswith(("X10", "X11", "X12"))]
+    second = [line for line in text if line.startswith(("X20", "X21"))]
+    others = [line for line in text if line not in first + second]
+    swapped = others[:3] + second[::-1] + first[::-1] + others[3:]
+    assert extraction.convert("\n".join(swapped), "units")[0] == extraction.convert("\n".join(text), "units")[0]
+
+
+def test_dummies_on_one_rail_are_dropped_and_the_rest_kept():
+    for form in extraction.FORMS:
+        text, counts = extraction.convert(UNITS.read_text(), "units", form)
+        assert counts["dropped"] == 2
+        assert "X30 " not in text and "X32 " not in text
+        assert "X31 VSS VSS E1 VSS npn13g2 nx=1 selft=0" in text
+        assert "X33 VSS VSS VSS VDD npn13g2 nx=1 selft=0" in text
+
+
+def test_units_form_keeps_every_unit_its_own_instance():
+    text, counts = extraction.convert(UNITS.read_text(), "units", "units")
+    names = [words[0] for words in npn_lines(text)]
+    assert names == ["X10", "X11", "X12", "X13", "X14", "X20", "X21", "X31", "X33"]
+    assert not any(word.startswith("m=") for words in npn_lines(text) for word in words)
+    assert counts["npn"] == counts["npn_instances"] == 9
+
+
+def test_a_unit_with_m_counts_as_that_many_units():
+    text = UNITS.read_text().replace("X12 C1 B1 E1 VSS npn13g2 nx=1", "X12 C1 B1 E1 VSS npn13g2 nx=1 m=2")
+    corner, counts = extraction.convert(text, "units")
+    assert "X10 C1 B1 E1 VSS npn13g2 nx=1 selft=0 m=4" in corner and counts["npn"] == 10
+    units, _ = extraction.convert(text, "units", "units")
+    assert "X12_1 C1 B1 E1 VSS npn13g2 nx=1 selft=0" in units and "X12_2 C1 B1 E1 VSS npn13g2 nx=1 selft=0" in units
+
+
+@pytest.mark.parametrize("count", ["0", "1.5", "two"])
+def test_a_unit_count_that_is_no_whole_number_fails(count):
+    text = UNITS.read_text().replace("X12 C1 B1 E1 VSS npn13g2 nx=1", f"X12 C1 B1 E1 VSS npn13g2 nx=1 m={count}")
+    with pytest.raises(extraction.Garbled, match="not a whole number"):
+        extraction.convert(text, "units")

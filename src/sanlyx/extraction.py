@@ -12,6 +12,8 @@ NPN = re.compile(r"^npn13g2$", re.IGNORECASE)
 SUMMED = ("w", "ad", "as", "pd", "ps")
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?\d+(?:\.\d*)?(?:e[-+]?\d+)?)([munpf]?)$", re.IGNORECASE)
+RAILS = ("VDD", "VSS")
+FORMS = ("corner", "units")
 
 
 class Garbled(ValueError):
@@ -35,12 +37,39 @@ def parameters(words: list[str], line: str) -> dict[str, str]:
     return values
 
 
-def convert(text: str, cell: str) -> tuple[str, dict[str, int]]:
-    """Join each MOS's parallel fingers into one instance and give every npn13G2 selft=0.
+def same_value(text: str) -> str | float:
+    """A parameter's value as a number where it is one, so that 0.9u and 9e-7 compare equal."""
+    try:
+        return number(text)
+    except Garbled:
+        return text.lower()
 
-    Magic writes a device for every finger. Fingers of one model with the same four nets, length and finger
-    width become one instance whose w, ad, as, pd and ps are the sums and whose ng is the finger count;
-    drain and source are taken in either order, as the models are symmetric."""
+
+def on_one_rail(nets: list[str], rails: tuple[str, ...]) -> bool:
+    """Every terminal on the same supply net, so the device carries no current and its capacitances are shorted."""
+    names = {net.lower() for net in nets}
+    return len(names) == 1 and names <= {rail.lower() for rail in rails}
+
+
+def instance_order(name: str) -> tuple[str, int, str]:
+    found = re.match(r"^(\D*)(\d+)$", name)
+    return (found.group(1).lower(), int(found.group(2)), name) if found else (name.lower(), -1, name)
+
+
+def convert(text: str, cell: str, form: str = "corner",
+            rails: tuple[str, ...] = RAILS) -> tuple[str, dict[str, int]]:
+    """The netlist that signoff simulates, from Magic's netlist of the cell.
+
+    Both forms join each MOS's parallel fingers into one instance, give every npn13G2 selft=0 unless it has a
+    value, and drop every kit device whose terminals all sit on one rail. Fingers of one model with the same four
+    nets, length and finger width become one instance whose w, ad, as, pd and ps are the sums and whose ng is the
+    finger count; drain and source are taken in either order, as the models are symmetric.
+
+    The corner form also joins npn13G2 units whose four nets and every parameter agree into one instance with
+    m = N, which is exact without mismatch. The units form keeps every npn13G2 unit its own instance, because the
+    kit draws one mismatch factor for each instance and an m = N instance would take one draw for all N."""
+    if form not in FORMS:
+        raise ValueError(f"form {form!r} is none of {', '.join(FORMS)}")
     lines = text.splitlines()
     opening = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt ")]
     closing = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
@@ -50,8 +79,9 @@ def convert(text: str, cell: str) -> tuple[str, dict[str, int]]:
         raise Garbled(f"the netlist's subcircuit is {lines[opening[0]].split()[1]}, not {cell}")
 
     groups: dict[tuple, list[dict[str, str]]] = {}
+    units: dict[tuple, list[tuple[str, list[str], dict[str, str]]]] = {}
     kept: list[str] = []
-    counts = {"fingers": 0, "instances": 0, "npn": 0}
+    counts = {"fingers": 0, "instances": 0, "npn": 0, "npn_instances": 0, "dropped": 0}
     for line in lines[opening[0] + 1:closing[0]]:
         words = line.split()
         if not words or line.startswith("*"):
@@ -63,6 +93,9 @@ def convert(text: str, cell: str) -> tuple[str, dict[str, int]]:
             values = parameters(words[6:], line)
             if "w" not in values or "l" not in values:
                 raise Garbled(f"a MOS without w or l: {line}")
+            if on_one_rail(words[1:5], rails):
+                counts["dropped"] += 1
+                continue
             drain, gate, source, bulk = words[1:5]
             fingers = int(values.get("ng", "1"))
             finger = round(number(values["w"]) / fingers, 12)
@@ -71,16 +104,28 @@ def convert(text: str, cell: str) -> tuple[str, dict[str, int]]:
             counts["fingers"] += fingers
         elif kind == "X" and len(words) >= 6 and NPN.match(words[5]):
             values = parameters(words[6:], line)
-            if "selft" not in values:
-                line += " selft=0"
-            counts["npn"] += 1
-            kept.append(line)
+            values.setdefault("selft", "0")
+            if on_one_rail(words[1:5], rails):
+                counts["dropped"] += 1
+                continue
+            count = values.pop("m", "1")
+            if not count.isdigit() or int(count) < 1:
+                raise Garbled(f"an npn13G2 whose m is not a whole number of units: {line}")
+            counts["npn"] += int(count)
+            key = (words[5].lower(), *(net.lower() for net in words[1:5]),
+                   *sorted((name, same_value(value)) for name, value in values.items()))
+            units.setdefault(key, []).extend([(words[0], words[1:6], values)] * int(count))
+            if form == "units":
+                given = [word for word in words[6:] if not word.lower().startswith("m=")]
+                given += [] if "selft" in parameters(words[6:], line) else ["selft=0"]
+                names = [words[0]] if int(count) == 1 else [f"{words[0]}_{unit}" for unit in range(1, int(count) + 1)]
+                kept += [" ".join([name, *words[1:6], *given]) for name in names]
         elif kind in "XCR":
             kept.append(line)
         else:
             raise Garbled(f"an element this script does not know: {line}")
 
-    # One instance a group
+    # One MOS instance a group of fingers
     merged = []
     for index, (key, members) in enumerate(groups.items()):
         model, first, second, gate, bulk, length, _, pre_layout = key
@@ -94,8 +139,25 @@ def convert(text: str, cell: str) -> tuple[str, dict[str, int]]:
         words += [f"{name}={value}" for name, value in members[0].items() if name not in (*SUMMED, "l", "ng")]
         merged.append(" ".join(words))
     counts["instances"] = len(merged)
-    body = lines[:opening[0] + 1] + merged + kept + lines[closing[0]:]
-    header = f"* {cell}, extracted by Magic through signoff extract, fingers joined by sanlyx.extraction"
+
+    # One npn13G2 instance a group of equal units, in an order that does not depend on the extraction's
+    joined = []
+    if form == "corner":
+        for key in sorted(units, key=lambda key: tuple(map(str, key))):
+            members = units[key]
+            name, terminals, values = min(members, key=lambda member: instance_order(member[0]))
+            words = [name, *terminals, *(f"{parameter}={value}" for parameter, value in values.items())]
+            if len(members) > 1:
+                words.append(f"m={len(members)}")
+            joined.append(" ".join(words))
+        counts["npn_instances"] = len(joined)
+    else:
+        counts["npn_instances"] = counts["npn"]
+
+    body = lines[:opening[0] + 1] + merged + joined + kept + lines[closing[0]:]
+    how = "npn13G2 units joined with m" if form == "corner" else "every npn13G2 unit apart"
+    header = (f"* {cell}, extracted by Magic through signoff extract; {form} netlist written by sanlyx.extraction "
+              f"with MOS fingers joined, {how}, and devices with every terminal on one rail dropped")
     if body and body[0].startswith("*"):
         body = body[1:]
     return "\n".join([header, *body]) + "\n", counts
@@ -104,18 +166,32 @@ def convert(text: str, cell: str) -> tuple[str, dict[str, int]]:
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m sanlyx.extraction")
     parser.add_argument("netlist", type=Path, help="signoff extract's CELL.spice")
-    parser.add_argument("out", type=Path)
     parser.add_argument("--cell", required=True)
+    parser.add_argument("--corner", type=Path, help="write the corner netlist here")
+    parser.add_argument("--units", type=Path, help="write the Monte Carlo netlist, every npn13G2 unit apart, here")
+    parser.add_argument("--rail", action="append", help="a supply net (default VDD and VSS)")
     args = parser.parse_args(argv)
+    targets = {form: path for form, path in (("corner", args.corner), ("units", args.units)) if path is not None}
+    if not targets:
+        parser.error("give --corner, --units or both")
+    rails = tuple(args.rail) if args.rail else RAILS
+
+    # Convert both forms before writing either
+    written = {}
     try:
-        text, counts = convert(args.netlist.read_text(), args.cell)
-    except (OSError, Garbled) as error:
+        text = args.netlist.read_text()
+        for form in targets:
+            written[form] = convert(text, args.cell, form, rails)
+    except (OSError, UnicodeDecodeError, Garbled) as error:
         print(f"sanlyx.extraction: {error}", file=sys.stderr)
         return 1
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(text)
-    print(f"{args.cell}: {counts['fingers']} MOS fingers in {counts['instances']} instances, "
-          f"{counts['npn']} npn13G2 with selft=0, written to {args.out}")
+    for form, path in targets.items():
+        netlist, counts = written[form]
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(netlist)
+        print(f"{args.cell} {form}: {counts['fingers']} MOS fingers in {counts['instances']} instances, "
+              f"{counts['npn']} npn13G2 units in {counts['npn_instances']} instances, "
+              f"{counts['dropped']} devices on one rail dropped, written to {path}")
     return 0
 
 

@@ -22,7 +22,7 @@ The library is proved on the electronically tunable second-order filter of the E
 
 The generators are in `sanlyx.primitives`. Every cell above passes DRC, LVS, PEX and LEF in `signoff run`, and the areas are the figures of that run. signoff's LVS needs at least one device in a schematic, so each ring is signed off around one device of the kind that it guards. Other generators call `draw_ring` to put the same ring around their own contents.
 
-The ECCII's layout is judged on its extracted netlist: `make pex` (which `make test` runs before signoff) has signoff extract eccii and eccii_minus with wiring capacitance, and `python3 -m sanlyx.extraction` joins the fingers that the layout draws for each schematic MOS into one instance again and passes `selft=0` to every npn13G2, as the schematic does. The joined netlists in build/pex/ are what the spec rows of both cells simulate (`extracted` in signoff/sanlyx.toml). Joined, bench k at tt took about as long as on the schematic (9.4 s against 9.5 s, one run each on 2026-12-25); Magic's netlist as written took 24 to 28 s. Extraction with wire resistance (`parasitics = "rc"`) could not serve these cells: Magic cut every MOS finger onto a node of its own and gave the quad's emitter net resistances that its drawn 4 um metal does not have, and bench k found no operating point on that netlist. The tool rows of signoff/pending say what was seen, and the resistance of the quad's emitter tracks and of the ECCII's leads to them enters the k budget by hand calculation (under hbt_quad below).
+The ECCII's layout is judged on its extracted netlist: `make pex` (which `make test` runs before pytest and signoff) has signoff extract eccii and eccii_minus with wiring capacitance, and `python3 -m sanlyx.extraction` writes two netlists of each cell from that one extraction. Both join the fingers that the layout draws for each schematic MOS into one instance again, pass `selft=0` to every npn13G2, as the schematic does, and drop the dummies whose terminals all sit on one rail. The corner netlist (build/pex/corner/) also joins the npn13G2 units that share all four nets and every parameter into one kit instance with `m` set to their count, so each ECCII holds 6 npn13G2 instances. The units netlist (build/pex/units/) keeps each of its 391 units apart. Sign-off below says which configuration simulates which. Extraction with wire resistance (`parasitics = "rc"`) could not serve these cells: Magic cut every MOS finger onto a node of its own and gave the quad's emitter net resistances that its drawn 4 um metal does not have, and bench k found no operating point on that netlist. The tool rows of signoff/pending say what was seen, and the resistance of the quad's emitter tracks and of the ECCII's leads to them enters the k budget by hand calculation (under hbt_quad below).
 
 The ECCII's benches are in benches/ and in signoff/sanlyx.toml, each for both cells: `k` (the DC slope of i_z over i_x with X into 25 kOhm, at I_B / I_A = 0.5, 1 and 2 and Y at VCM - 0.8, VCM and VCM + 0.8 V, and with Y at VCM the Z offset, i_z interpolated to i_x = 0, whose Monte Carlo samples are the Z offset sigma rows), `eccii_ac` (the follower's unity-gain bandwidth and phase margin into 25 kOhm and open, r_x, r_z over Z's range, and the delay tau with X into 25 kOhm and into 12.5 kOhm, which split it into tau0 at zero load and the capacitance C_x at X whose current the copies pass on), `eccii_range` (DC sweeps of Y, X and Z over VCM +/- 1.4 V, post-processed into the terminal range and its margin), `eccii_hd2` (HD2 of i_z at 25 uA peak and 15 kHz from one coherent period after half a period of settling), `eccii_op` (the largest npn13G2 collector-emitter voltage, the base-current replica's included, at k = 0, 0.5, 1 and 2, the supply current at k = 0, 1 and 2, and the Y-X offset and the Z offset with X open, without mismatch), `eccii_off` (code 0: supply current and the currents into Y and Z) and `cascode_loops` (a command bench that breaks each regulated cascode of the Z mirrors at its gate and reads the loop gain by double injection). Each ECCII- deck is written from its ECCII+ deck by `python3 -m sanlyx.decks`; run it after you edit a deck, because a test compares them. Every simulation runs with one thread and `reltol=1e-5` (the `[spice]` table of the configuration), because at the default 1e-3 the DC slope of k moved by a few tenths of a percent between neighbouring points. The package `sanlyx.analysis` holds the scripts that benches post-process with: `fft` (HD2, HD3 and THD of a coherent record that ngspice wrote with `wrdata`), `terminal_range` (the terminal range and its margin against the required range at SIGNOFF_TEMP) and `loop_gain` (Middlebrook's combination of the two injections and the phase margin). `python3 -m sanlyx.datasheet` writes doc/eccii.rst from a sign-off run's spec/ folder.
 
@@ -49,7 +49,7 @@ You need the machine's tools on `PATH` (KLayout, Magic, Netgen, ngspice, OpenVAF
 Then two commands do the work:
 
     make         # build every layout and netlist from source into build/
-    make test    # run the tests, the project's own layout checks and signoff run signoff/sanlyx.toml
+    make test    # extract the ECCIIs, run the tests, the project's own layout checks and both signoff configurations
 
 `make` leaves the committed views alone. After you change a generator, run `make views` (or `python3 -m sanlyx build CELL`) to rewrite `cells/CELL.spice` and `lef/CELL.lef`, and commit them, because signoff compares the committed views with a fresh build.
 
@@ -58,6 +58,15 @@ Then two commands do the work:
 `signoff` is a tool that the project needs and does not contain. It runs the kit's DRC deck, extracts each layout with Magic and matches it to its schematic with Netgen, writes the netlist with parasitics, checks the LEF against the layout, compares the committed views with the fresh build, plants the faults listed in `signoff/sanlyx.toml` and holds every figure to the specification's rows in the locked `signoff/sanlyx.limits.toml`. Read `signoff help` for its checks.
 
 The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the state of the project while parts of the specification are not built.
+
+The project signs off in two configurations, and `make test` runs both whole, one after the other, failing when either fails:
+
+| configuration | locked limits | what it judges | netlist of each ECCII |
+|---|---|---|---|
+| signoff/sanlyx.toml | signoff/sanlyx.limits.toml | every library cell (DRC, LVS, PEX, LEF, committed views), every row at the five corners, the faults | the corner netlist |
+| signoff/sanlyx_mc.toml | signoff/sanlyx_mc.limits.toml | eccii and eccii_minus (DRC, LVS, PEX, LEF) and every row with fixed-seed samples at tt | the units netlist |
+
+A corner has no mismatch, so the 96 parallel units of a quad device are exactly one device of 96 times the size, and joining them halves the time of every corner run. A Monte Carlo sample cannot take that netlist, because the kit draws one mismatch factor for each npn13G2 instance: an instance with `m = 4` takes one draw for all four units, which spreads about 10 % where four separate instances average it down. The sampled rows (k_error_mc of the specification, and the project's k_minus_error_mc and the HD2 and Z offset sigma rows of both polarities) therefore run on the units netlist. `m` is placed only on the kit's npn13G2, never on a subcircuit of the project. tests/test_pex_forms.py runs bench k at tt and k = 2 on both netlists of eccii and holds them within 0.01 % of each other.
 
 ## Using the generators
 
@@ -145,7 +154,7 @@ Like the kit's deck, LU.b counts any p+ Activ outside NWell as a tie, contacted 
 | models/ | the ideal ECCII of controlled sources, a reference only |
 | veriloga/ | the behavioural ECCII and the script that writes it from the datasheet |
 | cells/, lef/ | generated SPICE subcircuits and LEF abstracts, committed |
-| signoff/ | the signoff configuration, the locked limits copied from the project's lock, and `pending` |
+| signoff/ | the two signoff configurations, the locked limits copied from the project's lock, and `pending` |
 | tests/ | pytest tests, with inputs written here in tests/cases/ and the fault patches in tests/faults/ |
 | doc/ | the design review, the gain-cell study, the mismatch split by device group, the ECCII datasheet, the hand analysis and the agreement table |
 | build/ | everything generated, never committed |
