@@ -19,8 +19,12 @@ over 30 fixed-seed Monte Carlo samples at tt. The ECCII's figures below come fro
 ``signoff run signoff/sanlyx.toml -j 8`` on 2026-12-25 at commit 0db0ae3 on the
 netlists that ``make pex`` extracts (wiring capacitance, each MOS's fingers joined),
 and where a schematic figure is given, from the run on the schematic of commit
-0e94488 with Miller capacitors of 0.65 pF; doc/eccii.rst holds both. There is no
-bias block, biquad or biquad bench yet. A row marked open tells you which bench,
+0e94488 with Miller capacitors of 0.65 pF; doc/eccii.rst holds both. Since commit
+de54c48 the rows at the corners run on netlists with each quad device's units joined
+into one instance, and the sampled rows on netlists with every unit apart, in
+signoff/sanlyx_mc.toml; where a figure below names that commit, it comes from
+``.ci/run`` on a clean clone of it. There is no bias block, biquad or biquad bench
+yet. A row marked open tells you which bench,
 cell or study must exist before the fix can be shown to hold.
 
 Findings fixed in the plan
@@ -180,7 +184,11 @@ Findings fixed in the plan
        held the other six cores, and the whole run takes 15 min 38 s on eight
        cores. The next cuts keep every corner, row and sample: the Z offset
        samples read from bench k's runs at k = 1, and eccii_range's and
-       eccii_off's sweeps in fewer points. signoff/pending lists the miss.
+       eccii_off's sweeps in fewer points. Since commit de54c48 the rows at the
+       corners run on netlists with the quad units joined, and ``.ci/run`` on a
+       fresh clone of that commit pinned with ``taskset -c 0,1`` took 2014 s
+       (33.6 minutes) for pytest and both configurations, inside the target,
+       with the biquad's benches still to come (finding R20).
    * - R9
      - With C1 open, the LP response has one pole near 152 kHz and one near 16 MHz.
        An f0 taken from the magnitude (−3 dB near 153 kHz) lands inside the window,
@@ -242,8 +250,9 @@ Findings fixed in the plan
        0.086 µA (fast_hot, I_B / I_A = 2; signoff run at commit 0db0ae3,
        2026-12-25; 0.084 µA on the schematic). Under mismatch the gain-cell
        study gives 1.676 µA sigma over 300 samples at 96 units
-       (doc/gain_cell.rst), and the project rows on 30 seeds read 1.90 and
-       1.61 µA on the extracted netlists (1.35 and 1.32 µA on the schematic)
+       (doc/gain_cell.rst), and the project rows on 30 seeds read 1.62 and
+       1.80 µA on the extracted netlists with every unit apart (.ci/run at
+       commit de54c48; 1.35 and 1.32 µA on the schematic)
        against 1.1; finding R17 gives the cause and signoff/pending the
        attempts.
 
@@ -410,30 +419,137 @@ offset, supply and THD were found sound.
      - Minor
      - The gain-cell study decides the unit count on 300 samples. The CI row on
        the 30 fixed seeds stays at 0.15 %.
-     - HD2 is met over 300 samples and missed on the 30 seeds, and the Z offset
-       is not met. The gain-cell study
+     - HD2 is met over 300 samples and now on the 30 fixed seeds, and the Z
+       offset is not met. The gain-cell study
        (doc/gain_cell.rst, generator at commit 6f165b7, 2026-12-25) gives
        0.1463 % HD2 sigma and 1.676 µA Z offset sigma at 96 units per device, and
        0.1434 % and 1.561 µA at 128. HD2 meets at 96, and bench eccii_hd2's row
        over the 30 fixed seeds reads 0.155 % for eccii and 0.158 % for
        eccii_minus (signoff run, 2026-12-25), the spread that this finding
-       predicts; on the extracted netlists it reads 0.154 % and 0.192 %
-       (signoff run at commit 0db0ae3, 2026-12-25). The fit over the counts puts
+       predicts; on the extracted netlists it read 0.154 % and 0.192 %
+       (signoff run at commit 0db0ae3, 2026-12-25). On the netlists with every
+       unit apart and the one-rail dummies dropped, whose samples are other
+       draws, it reads 0.123 % and 0.122 % (.ci/run on a clean clone of commit
+       de54c48, 2026-12-25), so the row is met. Seeds 7 and 11 of the same
+       netlists read 0.151 % and 0.157 % for eccii and 0.122 % and 0.135 % for
+       eccii_minus (``signoff sim --seed``, 2026-12-25), so another draw of 30
+       can miss, as this finding predicts. The fit over the counts puts
        1.33 µA of the offset outside the quad, so no count meets the offset, and
        gain_quad keeps 96. The project rows eccii_z_offset_mc and
        eccii_minus_z_offset_mc hold the offset to 1.1 µA over 30 seeds and read
        1.35 and 1.32 µA on the schematic, both with X open on bench eccii_op and,
-       since commit 867bff5, at i_x = 0 with X loaded on bench k, and 1.90 and
-       1.61 µA on the extracted netlists (the same run). The split by
+       since commit 867bff5, at i_x = 0 with X loaded on bench k, and 1.62 and
+       1.80 µA on the netlists with every unit apart (the run at commit
+       de54c48). The split by
        device group over 40 seeds (doc/mismatch_groups.rst) gives the Z offset
        sigma as 0.99 µA from the quad, 1.02 µA from the copies of the output
        devices, 0.57 µA from the output devices, 0.41 µA from the 1:2 output
        mirrors and 0.33 µA from the diode sink. Three attempts at the
        copies and the count are recorded in signoff/pending under
-       eccii_hd2_mc. Larger copies cost the follower its phase margin,
+       eccii_z_offset_mc. Larger copies cost the follower its phase margin,
        and 128 units cost about twice the transient time. The FFT script is
        covered by its tests, including a square-law record compared with a hand
        calculation.
+
+Cases from the review of the corner and Monte Carlo split
+---------------------------------------------------------
+
+Before the biquad was drawn, eight extracted ECCIIs were wired as the biquad with
+ideal R, C and bias currents, to time it. Newton's method failed at tt in mode 1,
+and only ngspice's transient operating point converged, at an LP gain of −4.3 dB.
+The plan was changed so that a corner configuration simulates the npn13G2 units of
+each quad device joined into one instance and a Monte Carlo configuration keeps
+them apart, the biquad seeds its operating point and forbids the transient
+fallback, and the envelope comes from an AC sweep. The change was reviewed with the
+specification and the plan alone, and the fixes below are now in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 31 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - Seeding each ECCII from a lone ECCII in its intended state lands Newton on
+       that state, so lp_gain would read 0 dB while a powered part sits in the
+       state that the transient operating point found (−4.3 dB, as a conductance
+       of about 38 kΩ at node 3 would give). The off ECCIIs, whose inner nodes
+       are held only by leakage, stop Newton even from seeds.
+     - Serious
+     - Every inner node of an off ECCII is driven to a rail, eccii_off converges
+       without shunts, the biquad with its off ECCIIs matches the biquad without
+       them, the −4.3 dB is explained node by node before any biquad figure is
+       taken, and the bench powerup ramps VDD from 0 V in 1 µs and in 1 ms with
+       no seeds and compares its state and LP gain with the seeded operating
+       point.
+     - Open until the biquad schematic and its powerup bench exist. The
+       off ECCII still needs its 100 GΩ shunts. On the corner netlists, separate
+       operating points of bench eccii_off at its Y and Z levels failed at
+       random corners (every node NaN after gmin, source and transient
+       stepping), so the bench now reaches the levels in one slow transient
+       from the operating point at VCM, with a 10 ms hold at each. It read the
+       same figures as the operating points wherever those converged, on the
+       schematic and on the extracted netlists (signoff sim, 2026-12-25).
+   * - R19
+     - A fault whose build remakes only the cell that it touches leaves the
+       parent's simulated netlist clean, so cmim_open_f0 would simulate the
+       clean biquad and pass. A re-extracted faulted layout may also lose the
+       inner nets that seeds name, and a run that does not converge is no
+       catch.
+     - Serious
+     - Every fault that names a spec row rebuilds its parent cell's simulated
+       netlists with ``sanlyx.extraction``, the seeding script seeds only the
+       nets present, and each such fault must fail by its measured figure.
+     - Covered for gain_quad_ratio. Its build rewrites gain_quad and the ECCII+
+       layout and runs ``make pex`` on eccii, which writes both netlists again
+       from a new extraction. On the faulted corner netlist, device A is one
+       instance of 48 units, and bench k read 0.8896 at tt, k = 1 with Y at
+       VCM (Z offset 33.3 µA) and 0.7267 and 1.1163 with Y at VCM ∓ 0.8 V, the
+       same as with every unit apart, with all 45 points outside 0.97 to 1.03
+       (.ci/run on a clean clone of commit de54c48, 2026-12-25). cmim_open_f0 and follower_short are open until the biquad
+       and bench lp_ac exist.
+   * - R20
+     - Even if every corner run gains what bench k gained, the ECCII benches
+       alone need about 75 minutes on two cores, before any biquad bench.
+     - Serious
+     - The Monte Carlo configuration lists only the cells with sampled rows, the
+       CI plan is set from measured run counts and times per bench, the 8-core
+       target is 40 minutes, and the two-core time is measured at every step and
+       stays in signoff/pending while it is over 60 minutes.
+     - Covered for the ECCII. ``.ci/run`` on a clean clone of commit
+       de54c48 took 760 s (12.7 minutes) on eight cores, sanlyx.toml 414 s
+       (spec 224 s, faults 119 s) and sanlyx_mc.toml 245 s (spec 192 s).
+       Summed from the run folders' file times, its bench runs took 1614 s of
+       single-core time at the corners and 1379 s in Monte Carlo samples,
+       against 8415 s at commit bbae554 (28.1 minutes in all). Pinned to two
+       cores with ``taskset -c 0,1``, the same ``.ci/run`` on a fresh clone
+       took 2014 s (33.6 minutes): pytest 184 s, sanlyx.toml 1174 s and
+       sanlyx_mc.toml 773 s. sanlyx_mc.toml lists only eccii and eccii_minus.
+       The biquad's benches, and the CI plan with them, are open, and
+       signoff/pending keeps the times under unbuilt:study:ci_time.
+   * - R21
+     - At 20 points a decade the nearest point of the AC envelope sweep can sit
+       5.9 % from node 1's peak at Q = 1.41, which reads 0.83 % low, about 9 mV
+       of a 40 mV margin at 125 °C.
+     - Minor
+     - The envelope sweep takes 200 points a decade from f0 / 2 to 2 f0.
+     - Open until the biquad and its envelope bench exist, where it is checked
+       once against a transient at the peak frequency.
+   * - R22
+     - ``signoff sim`` takes 0 or 300 samples, a THD bench in the corner
+       configuration would sample joined quads (one 10 % draw per device, HD2
+       near 1.25 % per cell), and a script that judged every sample would judge
+       what signoff judges.
+     - Minor
+     - lp_thd_mc is a row of sanlyx_mc.toml with 30 samples in CI, and
+       ``make mc300`` runs ``signoff sim signoff/sanlyx_mc.toml lp_thd
+       --samples 300``.
+     - Partly covered. signoff/sanlyx_mc.toml exists and carries every row with
+       samples on the netlists with every unit apart. lp_thd_mc and
+       ``make mc300`` are open until the biquad and its lp_thd bench exist.
 
 When you change the architecture later, the change gets the same review, and its
 findings are added here in the same form.

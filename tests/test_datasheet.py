@@ -27,9 +27,9 @@ def load_cases():
     return load_script(CASES / "make_datasheet_cases.py")
 
 
-def call(case: str, out: Path, *options: str) -> tuple[int, str]:
+def call(case: str, out: Path, *options: str, config: Path = CONFIG) -> tuple[int, str]:
     """Run main in this process from the project root; return the exit code and stderr."""
-    argv = ["--spec", str(FOLDER / case), "--config", str(CONFIG), "--run", RUN, "--date", DATE,
+    argv = ["--spec", str(FOLDER / case), "--config", str(config), "--run", RUN, "--date", DATE,
             "--out", str(out), *options]
     err = io.StringIO()
     cwd = Path.cwd()
@@ -210,7 +210,7 @@ def test_missing_or_garbled_input_fails(tmp_path, case, words):
 
 
 def test_missing_configuration_fails(tmp_path):
-    code, err = call("good", tmp_path / "eccii.rst", "--config", str(FOLDER / "nokit.toml"))
+    code, err = call("good", tmp_path / "eccii.rst", config=FOLDER / "nokit.toml")
     assert code == datasheet.REFUSED and "nokit.toml: missing configuration" in err
 
 
@@ -368,3 +368,71 @@ def test_worst_value_of_a_missing_row_or_page_fails(tmp_path):
         datasheet.read_worst(page, "k_unity")
     with pytest.raises(datasheet.DatasheetError, match="no such file"):
         datasheet.read_worst(tmp_path / "missing.rst", "k_error")
+
+
+# Pages from two runs
+
+MC_RUN = "signoff sim signoff/sanlyx_mc.toml k -j 1"
+
+
+def split_runs(tmp_path: Path) -> tuple[Path, Path, Path, Path]:
+    """The good case split as the corner and Monte Carlo configurations split it: rows with samples apart."""
+    sampled = {"k_error_mc", "k_sigma_mc"}
+    blocks = ((FOLDER / "limits.toml").read_text() + CONFIG.read_text().split("\n", 2)[2]).split("\n[[spec]]\n")
+    head, rows = blocks[0], blocks[1:]
+    configs, folders = [], []
+    for name, keep in (("corner", lambda row: row not in sampled), ("mc", lambda row: row in sampled)):
+        chosen = [block for block in rows if keep(block.split('"')[1])]
+        config = tmp_path / f"{name}.toml"
+        config.write_text(head + "".join(f"\n[[spec]]\n{block}" for block in chosen))
+        folder = tmp_path / name / "spec"
+        folder.mkdir(parents=True)
+        lines = (FOLDER / "good" / "values.csv").read_text().splitlines()
+        (folder / "values.csv").write_text("\n".join([lines[0]] + [line for line in lines[1:]
+                                                                   if keep(line.split(",")[0])]) + "\n")
+        table = (FOLDER / "good" / "table.md").read_text().splitlines()
+        abouts = {block.split('"')[1]: block.split('about = "')[1].split('"')[0] for block in chosen}
+        body = [line for line in table[2:] if any(line.startswith(f"| {about.replace('|', chr(92) + '|')} |")
+                                                  for about in abouts.values())]
+        (folder / "table.md").write_text("\n".join(table[:2] + body) + "\n")
+        configs.append(config)
+        folders.append(folder)
+    return folders[0], configs[0], folders[1], configs[1]
+
+
+def test_two_runs_give_one_page_that_names_each_run(tmp_path):
+    corner, corner_config, mc, mc_config = split_runs(tmp_path)
+    out = tmp_path / "eccii.rst"
+    code = datasheet.main(["--spec", str(corner), "--config", str(corner_config), "--run", RUN,
+                           "--spec", str(mc), "--config", str(mc_config), "--run", MC_RUN,
+                           "--date", DATE, "--out", str(out)])
+    text = out.read_text()
+    print(paragraph_of(text, "k_error"), paragraph_of(text, "k_sigma_mc"), sep="\n")
+    assert code == 0
+    assert f"Run 1::\n\n   {RUN}\n" in text and f"Run 2::\n\n   {MC_RUN}\n" in text
+    assert "It comes from run 1." in paragraph_of(text, "k_error")
+    assert "It comes from run 2." in paragraph_of(text, "k_sigma_mc")
+    assert rows_of(text, "k_error_mc") == [("tt", "1", "0", "0.9947", "0.9981", "3")]
+    assert ("fast_hot", "0.5", "0", "1.0004", "1.0004", "1") in rows_of(text, "k_error")
+
+
+def test_a_row_of_both_runs_is_refused(tmp_path):
+    corner, corner_config, _, _ = split_runs(tmp_path)
+    out = tmp_path / "eccii.rst"
+    err = io.StringIO()
+    with contextlib.redirect_stderr(err):
+        code = datasheet.main(["--spec", str(corner), "--config", str(corner_config), "--run", RUN,
+                               "--spec", str(FOLDER / "good"), "--config", str(CONFIG), "--run", MC_RUN,
+                               "--date", DATE, "--out", str(out)])
+    print(err.getvalue())
+    assert code == datasheet.REFUSED and "row k_error is in both" in err.getvalue()
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("extra", [["--spec", "tests/cases/datasheet/good"],
+                                   ["--run", MC_RUN],
+                                   ["--config", "tests/cases/datasheet/config.toml"]])
+def test_each_run_needs_its_own_spec_config_and_command(tmp_path, extra):
+    with pytest.raises(SystemExit) as stopped:
+        call("good", tmp_path / "eccii.rst", *extra)
+    assert stopped.value.code == 2
