@@ -9,8 +9,8 @@ ECCII+ at code 0: supply current and the leakage of Y and Z
 * gave no figure for eccii_minus at tt within 400 s at 1 TOhm, while at 100 GOhm every OP of both
 * polarities converged at all five corners (scratch runs, 2026-12-25). The shunts' own current shows in
 * idd_off_ua (about 16 nA) and in iy_off_na (58 and 238 pA), so each figure is an upper bound.
-* The levels are reached in one slow transient from the OP at VCM, each held 10 ms and read at the end
-* of its hold, because separate OPs at the levels, or DC sweeps that start with an OP of their own,
+* The levels are reached in one slow transient from the OP at VCM: the supply is read after 5 ms at VCM,
+* and each Y and Z level is held 10 ms and read at the end of its hold, because separate OPs at the levels, or DC sweeps that start with an OP of their own,
 * failed at random points of the corner netlists (every node NaN after gmin, source and transient
 * stepping: eccii_minus at tt with Z at VCM + 1.25 V, at fast_hot with Z at VCM - 1.25 V, eccii at tt
 * with Y at VCM - 1 V). Where the OPs converged, the transient read the same figures within 0.5 %, and

@@ -460,8 +460,8 @@ and only ngspice's transient operating point converged, at an LP gain of −4.3 
 The plan was changed so that a corner configuration simulates the npn13G2 units of
 each quad device joined into one instance and a Monte Carlo configuration keeps
 them apart, the biquad seeds its operating point and forbids the transient
-fallback, and the envelope comes from an AC sweep. The change was reviewed with the
-specification and the plan alone, and the fixes below are now in the plan.
+fallback, and the envelope comes from an AC sweep. The faults below were found in the
+changed plan, each with a concrete case, and their fixes are now in the plan.
 
 .. list-table::
    :header-rows: 1

@@ -436,3 +436,19 @@ def test_each_run_needs_its_own_spec_config_and_command(tmp_path, extra):
     with pytest.raises(SystemExit) as stopped:
         call("good", tmp_path / "eccii.rst", *extra)
     assert stopped.value.code == 2
+
+
+def test_two_runs_against_an_earlier_page(tmp_path):
+    corner, corner_config, mc, mc_config = split_runs(tmp_path)
+    earlier = tmp_path / "earlier.rst"
+    assert call("good", earlier)[0] == 0
+    out = tmp_path / "eccii.rst"
+    code = datasheet.main(["--spec", str(corner), "--config", str(corner_config), "--run", RUN,
+                           "--spec", str(mc), "--config", str(mc_config), "--run", MC_RUN,
+                           "--date", DATE, "--out", str(out), "--earlier", str(earlier)])
+    text = out.read_text()
+    assert code == 0
+    assert "the second is this page's, from the run that the row names below." in text
+    compared = rows_of(text, "Worst values against the earlier run", title="{}")
+    worst = "0.0017 at tt kratio=1.0 ydc=0.0, sigma of 3 samples"
+    assert ("k_sigma_mc", worst, worst) in compared

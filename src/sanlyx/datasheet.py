@@ -455,7 +455,7 @@ def read_worst(path: Path, row: str) -> tuple[str, str] | None:
     raise DatasheetError(f"{path}: no section for row {row}")
 
 
-def comparison(entries: list[Entry], page: Path, label: str) -> list[str]:
+def comparison(entries: list[Entry], page: Path, label: str, runs: int = 1) -> list[str]:
     """Each row's worst value on the earlier page beside this run's."""
     body = []
     for entry in entries:
@@ -465,7 +465,8 @@ def comparison(entries: list[Entry], page: Path, label: str) -> list[str]:
         unit = f" {entry.row.unit}" if entry.row.unit else ""
         body.append((escape(entry.row.name), f"{earlier[0]} at {earlier[1]}" if earlier else NOT_RUN,
                      now.replace(" at ", f"{unit} at ", 1) if line and line.worst else now))
-    return [f"The first column is the worst value on {label}, read from that page; the second is this run's.",
+    now = "this run's" if runs == 1 else "this page's, from the run that the row names below"
+    return [f"The first column is the worst value on {label}, read from that page; the second is {now}.",
             "", *table("", ("row", "before", "this run"), body)]
 
 
@@ -706,7 +707,7 @@ def render(entries: list[Entry], run: str | Sequence[str], date: str, command: s
             text += [f"Run {number}::", "", f"   {command_line}", ""]
     if earlier is not None:
         text += heading("Worst values against the earlier run", "~")
-        text += comparison(entries, *earlier)
+        text += comparison(entries, *earlier, len(runs))
         text.append("")
     for bench in dict.fromkeys(entry.row.bench for entry in entries):
         text += heading(f"Bench {bench}", "~")

@@ -112,14 +112,14 @@ def convert(text: str, cell: str, form: str = "corner",
             if not count.isdigit() or int(count) < 1:
                 raise Garbled(f"an npn13G2 whose m is not a whole number of units: {line}")
             counts["npn"] += int(count)
-            key = (words[5].lower(), *(net.lower() for net in words[1:5]),
-                   *sorted((name, same_value(value)) for name, value in values.items()))
-            units.setdefault(key, []).extend([(words[0], words[1:6], values)] * int(count))
             if form == "units":
-                given = [word for word in words[6:] if not word.lower().startswith("m=")]
-                given += [] if "selft" in parameters(words[6:], line) else ["selft=0"]
+                given = [f"{name}={value}" for name, value in values.items()]
                 names = [words[0]] if int(count) == 1 else [f"{words[0]}_{unit}" for unit in range(1, int(count) + 1)]
                 kept += [" ".join([name, *words[1:6], *given]) for name in names]
+            else:
+                key = (words[5].lower(), *(net.lower() for net in words[1:5]),
+                       *sorted((name, same_value(value)) for name, value in values.items()))
+                units.setdefault(key, []).extend([(words[0], words[1:6], values)] * int(count))
         elif kind in "XCR":
             kept.append(line)
         else:

@@ -22,7 +22,7 @@ The library is proved on the electronically tunable second-order filter of the E
 
 The generators are in `sanlyx.primitives`. Every cell above passes DRC, LVS, PEX and LEF in `signoff run`, and the areas are the figures of that run. signoff's LVS needs at least one device in a schematic, so each ring is signed off around one device of the kind that it guards. Other generators call `draw_ring` to put the same ring around their own contents.
 
-The ECCII's layout is judged on its extracted netlist: `make pex` (which `make test` runs before pytest and signoff) has signoff extract eccii and eccii_minus with wiring capacitance, and `python3 -m sanlyx.extraction` writes two netlists of each cell from that one extraction. Both join the fingers that the layout draws for each schematic MOS into one instance again, pass `selft=0` to every npn13G2, as the schematic does, and drop the dummies whose terminals all sit on one rail. The corner netlist (build/pex/corner/) also joins the npn13G2 units that share all four nets and every parameter into one kit instance with `m` set to their count, so each ECCII holds 6 npn13G2 instances. The units netlist (build/pex/units/) keeps each of its 391 units apart. Sign-off below says which configuration simulates which. Extraction with wire resistance (`parasitics = "rc"`) could not serve these cells: Magic cut every MOS finger onto a node of its own and gave the quad's emitter net resistances that its drawn 4 um metal does not have, and bench k found no operating point on that netlist. The tool rows of signoff/pending say what was seen, and the resistance of the quad's emitter tracks and of the ECCII's leads to them enters the k budget by hand calculation (under hbt_quad below).
+The ECCII's layout is judged on its extracted netlist: `make pex` (which `make test` runs before pytest and signoff) has signoff extract eccii and eccii_minus with wiring capacitance, and `python3 -m sanlyx.extraction` writes two netlists of each cell from that one extraction. Both join the fingers that the layout draws for each schematic MOS into one instance again, pass `selft=0` to every npn13G2, as the schematic does, and drop the dummies whose terminals all sit on one rail. The corner netlist (build/pex/corner/) also joins the npn13G2 units that share all four nets and every parameter into one kit instance with `m` set to their count, so each ECCII holds 6 npn13G2 instances. The units netlist (build/pex/units/) keeps each of its 391 units apart. Sign-off below says which configuration simulates which. Extraction with wire resistance (`parasitics = "rc"`) could not serve these cells: Magic cut every MOS finger onto a node of its own and gave the quad's emitter net resistances that its drawn 4 um metal does not have, and bench k found no operating point on that netlist. The tool rows of signoff/pending say what was seen, and the resistance of the quad's emitter tracks and of the ECCII's leads to them enters the k budget through a calculation from the drawn plan, `python3 -m sanlyx.analysis.track_resistance` (under hbt_quad below).
 
 The ECCII's benches are in benches/ and in signoff/sanlyx.toml, each for both cells: `k` (the DC slope of i_z over i_x with X into 25 kOhm, at I_B / I_A = 0.5, 1 and 2 and Y at VCM - 0.8, VCM and VCM + 0.8 V, and with Y at VCM the Z offset, i_z interpolated to i_x = 0, whose Monte Carlo samples are the Z offset sigma rows), `eccii_ac` (the follower's unity-gain bandwidth and phase margin into 25 kOhm and open, r_x, r_z over Z's range, and the delay tau with X into 25 kOhm and into 12.5 kOhm, which split it into tau0 at zero load and the capacitance C_x at X whose current the copies pass on), `eccii_range` (DC sweeps of Y, X and Z over VCM +/- 1.4 V, post-processed into the terminal range and its margin), `eccii_hd2` (HD2 of i_z at 25 uA peak and 15 kHz from one coherent period after half a period of settling), `eccii_op` (the largest npn13G2 collector-emitter voltage, the base-current replica's included, at k = 0, 0.5, 1 and 2, the supply current at k = 0, 1 and 2, and the Y-X offset and the Z offset with X open, without mismatch), `eccii_off` (code 0: supply current and the currents into Y and Z) and `cascode_loops` (a command bench that breaks each regulated cascode of the Z mirrors at its gate and reads the loop gain by double injection). Each ECCII- deck is written from its ECCII+ deck by `python3 -m sanlyx.decks`; run it after you edit a deck, because a test compares them. Every simulation runs with one thread and `reltol=1e-5` (the `[spice]` table of the configuration), because at the default 1e-3 the DC slope of k moved by a few tenths of a percent between neighbouring points. The package `sanlyx.analysis` holds the scripts that benches post-process with: `fft` (HD2, HD3 and THD of a coherent record that ngspice wrote with `wrdata`), `terminal_range` (the terminal range and its margin against the required range at SIGNOFF_TEMP) and `loop_gain` (Middlebrook's combination of the two injections and the phase margin). `python3 -m sanlyx.datasheet` writes doc/eccii.rst from the spec/ folders of sign-off runs: give `--spec`, `--config` and `--run` once for each run, the corner configuration's first, and each row of the page names its run.
 
