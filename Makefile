@@ -5,9 +5,10 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/src
 export OMP_NUM_THREADS := 1
 
-CELLS := sub_ring nwell_ring hbt_quad gain_quad hv_nmirror hv_pmirror hv_npair hv_ppair rppd_array8 cmim_array2 eccii eccii_minus
-HBT_CELLS := sub_ring hbt_quad gain_quad eccii eccii_minus
+CELLS := sub_ring nwell_ring hbt_quad gain_quad hv_nmirror hv_pmirror hv_npair hv_ppair rppd_array8 cmim_array2 eccii eccii_minus bias
+HBT_CELLS := sub_ring hbt_quad gain_quad eccii eccii_minus bias
 ECCII_CELLS := eccii eccii_minus
+PEX_CELLS = $(ECCII_CELLS) bias
 
 .PHONY: all views test pytest checks agreement hand-analysis pex signoff gain-cell mismatch-groups clean
 
@@ -20,7 +21,7 @@ build/eccii.osdi: veriloga/eccii.va
 	mkdir -p build
 	openvaf $< -o $@
 
-# Write the behavioural ECCII and the hand analysis again from the datasheet
+# Write the behavioural ECCII again from the datasheet
 veriloga/eccii.va: veriloga/make_eccii.py doc/eccii.rst
 	$(PYTHON) veriloga/make_eccii.py
 
@@ -45,11 +46,12 @@ checks: all
 agreement:
 	$(PYTHON) benches/agreement.py
 
-# Extract the ECCIIs with Magic once, then write the two netlists that signoff simulates: the corner form for
-# sanlyx.toml, with parallel npn13G2 units joined, and the units form for the Monte Carlo rows of sanlyx_mc.toml
+# Extract the ECCIIs and the bias block with Magic once, then write the two netlists that signoff simulates: the
+# corner form for sanlyx.toml, with parallel npn13G2 units joined, and the units form for the Monte Carlo rows of
+# sanlyx_mc.toml
 pex: all
-	signoff extract signoff/sanlyx.toml $(ECCII_CELLS) -D eccii_pex= -D eccii_minus_pex= --to build/extracted
-	for cell in $(ECCII_CELLS); do \
+	signoff extract signoff/sanlyx.toml $(PEX_CELLS) -D eccii_pex= -D eccii_minus_pex= -D bias_pex= --to build/extracted
+	for cell in $(PEX_CELLS); do \
 	    $(PYTHON) -m sanlyx.extraction build/extracted/$$cell.spice --cell $$cell \
 	        --corner build/pex/corner/$$cell.spice --units build/pex/units/$$cell.spice || exit 1; done
 

@@ -23,8 +23,9 @@ and where a schematic figure is given, from the run on the schematic of commit
 de54c48 the rows at the corners run on netlists with each quad device's units joined
 into one instance, and the sampled rows on netlists with every unit apart, in
 signoff/sanlyx_mc.toml; where a figure below names that commit, it comes from
-``.ci/run`` on a clean clone of it. There is no bias block, biquad or biquad bench
-yet. A row marked open tells you which bench,
+``.ci/run`` on a clean clone of it. The bias block exists (``sanlyx.blocks.bias``,
+laid out by ``sanlyx.blocks.bias_layout``, its own cases at the end of this page);
+there is no biquad or biquad bench yet. A row marked open tells you which bench,
 cell or study must exist before the fix can be shown to hold.
 
 Findings fixed in the plan
@@ -331,7 +332,11 @@ built.
      - Add a start-up testbench on the extracted bias block that applies both ramps
        from a discharged 0 V state. CI gates it on the final current and the
        settling time at every corner.
-     - Open until the bias block and its start-up bench exist.
+     - Bench startup, rows startup_current and startup_time, at every corner for
+       both ramps on the extracted bias block: the reference current stays within
+       5 % of its DC value from 12.5 µs after the ramp's end at most (slow_hot,
+       1 µs ramp), and ends within 0.006 % of it (``signoff run
+       signoff/sanlyx.toml -j 8``, 2026-12-26).
 
 Cases from the review of the changed plan
 -----------------------------------------
@@ -550,6 +555,71 @@ changed plan, each with a concrete case, and their fixes are now in the plan.
      - Partly covered. signoff/sanlyx_mc.toml exists and carries every row with
        samples on the netlists with every unit apart. lp_thd_mc and
        ``make mc300`` are open until the biquad and its lp_thd bench exist.
+
+Cases found while building the bias block
+-----------------------------------------
+
+The bias block was built from the plan's bias-block section, and its own benches
+found the faults below in the first schematics. They change no part of the plan's
+interfaces; each fix is in the generator, ``sanlyx.blocks.bias``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 31 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The first cascode bias of the NMOS legs came from a copy of VGP, while VGP
+       came through the conversion mirror, whose cascodes need that bias. At every
+       corner the operating point sat with VGN at VDD and VCN near 0.4 V, and no
+       leg carried current.
+     - Serious
+     - VCN comes from a copy of the core current, which needs no cascode bias, and
+       VCP from VGN.
+     - Bench bias_dc at every corner (I_A within 15 % of 50 µA).
+   * - B2
+     - Switching a slice's legs on and off through its cascode gates moved the other
+       slices' legs by up to 37 % at tt for about 1 µs (the slice_switch deck on the
+       schematic, run outside signoff, 2026-12-26). A leg that turns on takes charge from the shared
+       cascode lines for its cascode gate, and its mirror device gives up gate
+       charge between triode and saturation into VGN or VGP, which the conversion
+       mirror carries on into VGP.
+     - Serious
+     - The diodes and the conversion mirror take their cascode bias from a pair of
+       their own (VCN0, VCP0), so that the slices' pair can move without moving VGN
+       and VGP; a slice's cascode gates have MOS capacitors, long switches to VCN
+       and VCP, and pull-downs and pull-ups through limiters of about 75 nA, so
+       that a leg turns on and off over several µs.
+     - Row slice_switch_disturb (at most 0.5 %) at every corner, after extraction.
+   * - B3
+     - A NOR of the code pins with a PMOS stack leaves the stack's inner nodes
+       floating when every pin is high. In 9 of 30 Monte Carlo samples at code 4
+       ngspice's operating point failed Newton's method and came from the
+       transient fallback. A slower ramp design with starved inverters and
+       latching holds met the disturbance row at 0.25 % but took minutes of gmin
+       stepping at the cold corners, and stacked pull-downs stopped the transient
+       at a timestep of 6e-19 s (the bench decks run outside signoff,
+       2026-12-26).
+     - Minor
+     - The NOR has a weak load (0.3/50 µm PMOS, gate on VSS) instead of the stack;
+       every bias bench's post script refuses a run whose operating point came
+       from the transient fallback.
+     - Row slice_ratio_mc (30 samples at codes 1 to 4) and the check in
+       ``sanlyx.analysis.bias_bench``.
+   * - B4
+     - The start-up bench from ``uic`` with every node at 0 V stopped at 1 ns on
+       the extracted netlist at the hot corners (timestep too small at a cascode
+       gate), and with the pins held at their ECCII voltages while VDD was 0 V the
+       block's junctions were forward biased.
+     - Minor
+     - The transient starts from its own operating point at t = 0, where VDD and
+       every node are at 0 V, and the pins' voltages rise with VDD.
+     - Rows startup_current and startup_time at every corner for both ramps,
+       after extraction.
 
 When you change the architecture later, the change gets the same review, and its
 findings are added here in the same form.

@@ -2,7 +2,7 @@
 
 from __future__ import annotations
 
-from .blocks import eccii
+from .blocks import bias, eccii
 from .generator import Generator
 from .primitives import cap_array, mos_array, res_array
 from .primitives.guard_ring import GuardRing
@@ -23,5 +23,6 @@ def cells() -> dict[str, Generator]:
         res_array.cells(),
         cap_array.cells(),
         *eccii.cells(),
+        *bias.cells(),
     ]
     return {generator.name: generator for generator in chosen}

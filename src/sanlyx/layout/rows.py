@@ -380,14 +380,20 @@ class RowBlock(Generator):
     top_ports: tuple[str, ...] = ()
     # Preferred spine places by net, such as another cell's, so that two cells share their pins
     spine_hint: tuple[tuple[str, float], ...] = ()
+    # Rails that get a bar; a block of npn13G2 and resistors alone has no VDD
+    rails: tuple[str, ...] = ("VSS", "VDD")
 
     def validate(self) -> None:
         if not self.bands:
             raise ValueError("bands must hold at least one band")
-        for port in ("VDD", "VSS"):
+        for port in self.rails:
+            if port not in ("VDD", "VSS"):
+                raise ValueError(f"rails = {self.rails!r} is outside its range, VSS and VDD")
             if port not in self.ports:
                 raise ValueError(f"ports must hold {port}")
         for band in self.bands:
+            if band.ring is not None and RAIL_OF_RING[band.ring] not in self.rails:
+                raise ValueError(f"a {band.kind} band needs the {RAIL_OF_RING[band.ring]} rail, not in rails")
             need = needed_width(band)
             if need > self.inner_width + 1e-6:
                 raise ValueError(f"inner_width = {self.inner_width!r} is outside its range: a {band.kind} band "
@@ -442,10 +448,10 @@ class RowBlock(Generator):
             lower_nets = order(below.up_nets()) if below else []
             upper_nets = order(band.down_nets()) if band else []
             widths = track_widths(below) if below else {}
-            lower, edge = stack(lower_nets, widths, cursor + TRACK_CLEAR)
+            lower, edge = self.stack_tracks(lower_nets, widths, cursor + TRACK_CLEAR)
             if lower and upper_nets:
                 edge += HALF_GAP
-            upper, edge = stack(upper_nets, {}, edge + (TRACK_CLEAR if not lower else 0.0))
+            upper, edge = self.stack_tracks(upper_nets, {}, edge + (TRACK_CLEAR if not lower else 0.0))
             tracks_top = edge + TRACK_CLEAR
 
             # Room for the rings' edges between the two bands
@@ -497,6 +503,19 @@ class RowBlock(Generator):
         return Plan(tuple(final), tuple(channels), spines, self.inner_width,
                     channels[0].bottom - EDGE, channels[-1].top + EDGE, reach)
 
+    def stack_tracks(self, nets: list[str], widths: dict[str, float], start: float) -> tuple[list[Track], float]:
+        """The tracks of one side of a channel upwards from start; every net on a y of its own."""
+        return stack(nets, widths, start)
+
+    @functools.cached_property
+    def slots(self) -> tuple[float, ...]:
+        return tuple(round_um(snap(1.0 + index * SPINE_PITCH))
+                     for index in range(int((self.inner_width - 2.0) / SPINE_PITCH) + 1))
+
+    def spine_slots(self, net: str) -> tuple[float, ...]:
+        """The x where the spine of net may go: every slot across the block."""
+        return self.slots
+
     def taps(self, bands: tuple[Placed, ...]) -> dict[tuple[int, str, bool], list[float]]:
         """x of every riser or pin that lands on a track: (channel, net, upper) to a list of x."""
         taps: dict[tuple[int, str, bool], list[float]] = {}
@@ -534,9 +553,9 @@ class RowBlock(Generator):
                     xs = list(taps.get((channel.index, track.net, upper), []))
                     if track.net in spine_x:
                         xs.append(spine_x[track.net])
-                    if track.net == "VSS":
+                    if track.net == "VSS" and "VSS" in self.rails:
                         xs.append(-RING_WIDTH / 2)
-                    elif track.net == "VDD":
+                    elif track.net == "VDD" and "VDD" in self.rails:
                         xs.append(self.inner_width + RING_WIDTH / 2)
                     if not xs:
                         raise ValueError(f"the track of {track.net} in channel {channel.index} joins nothing")
@@ -577,8 +596,6 @@ class RowBlock(Generator):
                 for item, x in zip(placed.band.items, placed.xs):
                     metal5.setdefault(placed.index, []).extend((x + low, x + high) for low, high in item.metal5())
 
-        slots = [round_um(snap(1.0 + index * SPINE_PITCH))
-                 for index in range(int((self.inner_width - 2.0) / SPINE_PITCH) + 1)]
         taken: set[float] = set()
         chosen = []
         keep = PAD / 2 + kit.RULES["Mn.b"]
@@ -590,6 +607,7 @@ class RowBlock(Generator):
                 else:
                     low_channel = 0
             crossed = range(low_channel, high_channel)
+            slots = self.spine_slots(net)
             blocked = [(low - keep, high + keep) for index in reached[net] for low, high in pins.get(index, [])]
             blocked += [(low - PLATE_KEEP, high + PLATE_KEEP) for index in crossed for low, high in metal5.get(index, [])]
             # Nearest free slot to the middle of the net's connections, so that its tracks stay short
@@ -629,13 +647,15 @@ class RowBlock(Generator):
                     left, right = plan.reach[(channel.index, track.net, upper)]
                     rect(cell, "Metal3", left, track.y - track.width / 2, right, track.y + track.width / 2)
             for track in channel.tracks:
-                if track.net == "VSS":
+                if track.net == "VSS" and "VSS" in self.rails:
                     via(cell, "Metal2", left_bar, track.y)
-                elif track.net == "VDD":
+                elif track.net == "VDD" and "VDD" in self.rails:
                     via(cell, "Metal2", right_bar, track.y)
 
         # Rail bars, tied to the rings of their own rail
         for x, net in ((left_bar, "VSS"), (right_bar, "VDD")):
+            if net not in self.rails:
+                continue
             rect(cell, "Metal2", x - BAR_WIDTH / 2, plan.bottom, x + BAR_WIDTH / 2, plan.top)
             pin(cell, "Metal2", net, x - BAR_WIDTH / 2, plan.top - PIN_LENGTH, x + BAR_WIDTH / 2, plan.top)
             spans = db.Region()

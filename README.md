@@ -19,6 +19,7 @@ The library is proved on the electronically tunable second-order filter of the E
 | rppd_array8 | `res_array.ResArray` | eight interdigitated 25 kOhm rppd resistors (R1 to R8 of the biquad) | 2062 |
 | cmim_array2 | `cap_array.CapArray` | two 42 pF cap_cmim capacitors from 16 units each, common centroid (C1 and C2 of the biquad) | 74740 |
 | eccii, eccii_minus | `sanlyx.blocks.eccii.Eccii` | the ECCII+ and ECCII- at 3.3 V: a complementary-input, class-AB, Miller-compensated follower from Y to X, cascoded copies of its output devices, the translinear gain cell on gain_quad and 1:2 output mirrors with regulated cascodes; `polarity` picks +1 or -1. One column of 131.4 um by 518.205 um, the same for both polarities, with Y, X and Z at the bottom edge and IA1, IA2, IB and IF at the top | 68092 |
+| bias | `sanlyx.blocks.bias.BiasBlock` | the bias block: PTAT plus CTAT reference on npn13G2 and rppd with its start-up circuit, the conversion mirror and cascode biases, and eight slices of switched, cascoded 25 uA legs (IA1, IA2, IF sourced, IB sunk, code pins Kj_0 to Kj_2); one row of 1287.8 um by 102.95 um, the slices at the ECCII's width with their output pins at the bottom edge under the ECCII's bias pins | 132577 |
 
 The generators are in `sanlyx.primitives`. Every cell above passes DRC, LVS, PEX and LEF in `signoff run`, and the areas are the figures of that run. signoff's LVS needs at least one device in a schematic, so each ring is signed off around one device of the kind that it guards. Other generators call `draw_ring` to put the same ring around their own contents.
 
@@ -30,7 +31,9 @@ gain_quad and the cascode replica of the ECCII pass `selft=0` to the kit's npn13
 
 `make gain-cell` runs the gain-cell study (300 fixed-seed Monte Carlo samples at 24, 48 and 96 units per device, three at a time; its last run, at 24, 48, 96 and 128 units four at a time while other runs shared the machine, spent 79 minutes of wall time in the Monte Carlo runs, as doc/gain_cell.rst records, so it is not part of `make test`); doc/gain_cell.rst holds its table and the count chosen. `make mismatch-groups` runs the same testbench over 40 seeds with the mismatch of one device group at a time and writes doc/mismatch_groups.rst, which shows where the HD2 and Z offset spread comes from; its last run, four jobs at a time while other runs shared the machine, took 83 minutes.
 
-Everything else of the specification (the bias block, the biquad and its benches) is not built yet. Each such part is a row of `signoff/pending`, which CI prints.
+The bias block, `sanlyx.blocks.bias.BiasBlock` (cell bias), feeds the eight ECCIIs: a PTAT plus CTAT reference on npn13G2 and rppd with its start-up circuit, the conversion mirror that derives the NMOS gate line from the PMOS one, and one slice of switched, cascoded 25 uA legs per ECCII (IA1, IA2 and IF sourced, IB sunk, n x 25 uA for code n = Kj_0 + Kj_1 + 2 Kj_2). Its layout (`sanlyx.blocks.bias_layout`) puts the slices in one row at the ECCII's width with their output pins at the x of the ECCII's bias pins, so that the block sits on top of the row of ECCIIs. It is extracted by `make pex` like the ECCIIs. Its benches are `startup` (VDD ramped from a discharged 0 V in 1 us and in 1 ms), `bias_dc` (I_A, I_C / I_A, the block's own supply current and the start-up circuit's current after start), `slice_ratio` (I_B / (IA1 + IA2) against n / 2 at each code with the legs held at both ends of the ECCII pins' ranges, and the legs' current at code 0; its Monte Carlo row is in sanlyx_mc.toml) and `slice_switch` (one slice stepped from code 0 to 2 and back while the others stay at code 2). `sanlyx.analysis.bias_bench` reads their records, and refuses a run whose operating point came from ngspice's transient fallback. `python3 -m sanlyx.bias_datasheet` writes doc/bias.rst from the runs.
+
+Everything else of the specification (the biquad and its benches) is not built yet. Each such part is a row of `signoff/pending`, which CI prints.
 
 ## Hand analysis and the reference model
 
