@@ -39,7 +39,7 @@ def description(block: BiasBlock) -> list[str]:
         f"conversion mirror ({block.conversion_units} NMOS units from VGN into a cascoded PMOS diode of "
         f"{block.conversion_units} units) sets the PMOS gate line VGP. Two equal pairs of cascode biases "
         "serve the diodes and the slices apart, so that a switching slice, which pulls on its pair, does not "
-        "move VGN and VGP. Small starving lines are not used; the lines carry MOS capacitors instead.",
+        "move VGN and VGP. Each line carries MOS capacitors.",
         "#. Each slice has PMOS legs for " + ", ".join(PMOS_LEGS) + " and "
         f"{sum(PIN_WEIGHTS[:block.code_pins])} NMOS legs for IB, each a mirror device under a cascode. A leg "
         "is turned on and off through its cascode gate: a long switch takes the gate to VCN or VCP, and a "
@@ -78,9 +78,9 @@ def layout(abstract: Abstract, figures: dict[str, float]) -> list[str]:
     text += table("", ("cell", "size (um)", "area (um2)", "wiring (fF)"), [
         (abstract.cell, f"{abstract.size[0]:.3f} x {abstract.size[1]:.3f}",
          f"{figures[f'{abstract.cell}.area_um2']:.0f}", f"{figures[f'{abstract.cell}.wiring_fF']:.0f}")])
+    slice_one = BiasBlock().slice_ports(1)
     first = [(name, layer, f"{(box[0] + box[2]) / 2:.3f}", f"{box[2] - box[0]:.3f}")
-             for name, layer, box in sorted(abstract.pins, key=lambda pin: pin[2][0])
-             if name.endswith("_1") or name.startswith("K1_")]
+             for name, layer, box in sorted(abstract.pins, key=lambda pin: pin[2][0]) if name in slice_one]
     text += ["", "Pins of slice 1, x of each rectangle's centre from the cell's left edge:", ""]
     text += table("", ("pin", "layer", "x (um)", "width (um)"), first)
     return text
@@ -116,7 +116,7 @@ def write(runs: list[tuple[Path, Path, str]], date: str, out: Path, command: str
 
     drawn = None
     if lef is not None:
-        drawn = (read_lef(Path(lef) / f"{CELL}.lef", CELL),
+        drawn = (read_lef(Path(lef) / f"{CELL}.lef", CELL, BiasBlock().subckt().ports),
                  read_figures(report or Path(runs[0][0]).parent / "report.json", (CELL,)))
     page = render(entries, [command_line for _, _, command_line in runs], date, command, drawn)
     out = Path(out)

@@ -601,8 +601,8 @@ LEF_LAYER = re.compile(r"^\s*LAYER\s+(\S+)\s*;")
 LEF_RECT = re.compile(r"^\s*RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;")
 
 
-def read_lef(path: Path, cell: str) -> Abstract:
-    """The size and each pin's first rectangle of one macro."""
+def read_lef(path: Path, cell: str, ports: Sequence[str] = PORTS) -> Abstract:
+    """The size and each pin's first rectangle of one macro, which must hold every one of ports."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -623,7 +623,7 @@ def read_lef(path: Path, cell: str) -> Abstract:
         raise DatasheetError(f"{path}: a SIZE or RECT that is not a number") from None
     if size is None:
         raise DatasheetError(f"{path}: no SIZE line")
-    missing = [port for port in PORTS if port not in {name for name, _, _ in pins}]
+    missing = [port for port in ports if port not in {name for name, _, _ in pins}]
     if missing:
         raise DatasheetError(f"{path}: no rectangle for pin {', '.join(missing)}")
     return Abstract(cell, size, tuple(pins))
