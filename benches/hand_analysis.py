@@ -148,12 +148,13 @@ def render(taus: dict[str, dict[str, float]]) -> str:
     header = ["corner", "tau (ns)", "R_L1 (ohm)", "R_L2 (ohm)"]
     modes = list(symbolic.MODES)
     header += [f"mode {mode} f0, Q" for mode in modes]
-    rows = []
+    rows, led = [], []
     for corner in CORNERS:
         delay = taus["ECCII+"][corner]
         values = {name: float(expression.subs({symbolic.tau: delay, e[name]: C}))
                   for name, expression in leads.items()}
         cells = [corner, f"{delay * 1e9:.3f}", f"{values['C1']:.0f}", f"{values['C2']:.0f}"]
+        with_leads = [corner, f"{delay * 1e9:.3f}", f"{values['C1']:.0f}", f"{values['C2']:.0f}"]
         for mode in modes:
             k_values = symbolic.k_of_mode(mode)
             plain = symbolic.delay_shift(delayed["exp"], k_values, R, C, delay)
@@ -164,10 +165,15 @@ def render(taus: dict[str, dict[str, float]]) -> str:
             if abs(cancelled.f0_pct) > 1e-9 or abs(cancelled.q_pct) > 1e-9:
                 raise ValueError(f"{corner} mode {mode}: the leads leave {cancelled}")
             cells.append(f"{plain.f0_pct:+.2f}, {plain.q_pct:+.2f}")
+            # The script has refused any shift above 1e-9 % just above, so these print as 0.00
+            with_leads.append(f"{abs(cancelled.f0_pct):.2f}, {abs(cancelled.q_pct):.2f}")
         rows.append(cells)
+        led.append(with_leads)
     text += table(header, rows)
-    text += ["With the derived leads every shift in the table is zero to first order (below 1e-9 %), and each "
-             "cell is the same for both forms of the delay. "
+    text += ["With the derived leads in series with C1 and C2, the same shifts in percent are:", ""]
+    text += table(header, led)
+    text += ["Every shift with the leads is zero to first order (the script refuses any above 1e-9 %), and each "
+             "cell of both tables is the same for both forms of the delay. "
              "The taus come from doc/eccii.rst, the ECCII datasheet, which names the run that measured them; "
              f"R = {R / 1e3:g} kOhm and C = {C * 1e12:.1f} pF.", ""]
     return "\n".join(text)

@@ -93,3 +93,17 @@ def test_a_flipped_eccii_makes_the_gate_refuse(tmp_path):
     assert result.returncode != 0
     assert "not positive" in result.stderr
     assert "mode 1" not in result.stdout
+
+
+def test_a_changed_capacitor_equation_fails_the_closed_form_comparison(tmp_path):
+    # Both coefficients stay positive here, so the refusal must come from the 1e-9 comparison with the closed form
+    shutil.copytree(ROOT / "src", tmp_path / "src")
+    patch = ROOT / "tests" / "faults" / "symbolic_capacitor.patch"
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
+    result = subprocess.run([sys.executable, "-m", "sanlyx.analysis.symbolic"], cwd=tmp_path,
+                            env={"PYTHONPATH": str(tmp_path / "src"), "PATH": "/usr/bin:/bin"},
+                            capture_output=True, text=True, timeout=300)
+    print(result.stdout[-500:], result.stderr[-500:])
+    assert result.returncode != 0
+    assert "from the closed form" in result.stderr
+    assert "mode 1" not in result.stdout

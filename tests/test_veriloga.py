@@ -10,7 +10,7 @@ import subprocess
 import pytest
 
 from conftest import ROOT, load_script
-from sanlyx import datasheet, ngspice
+from sanlyx import datasheet, kit, ngspice
 from sanlyx.analysis import k_bench
 
 SOURCE = ROOT / "veriloga" / "eccii.va"
@@ -130,3 +130,35 @@ def test_r_x_and_tau_follow_the_extracted_figures_of_the_datasheet(tmp_path, osd
     assert r_x == pytest.approx(transistor_r_x, rel=0.1)
     # i_z / i_x is k = 1 at 150 kHz to within the phase
     assert abs(complex(real, imag)) == pytest.approx(1.0, rel=0.01)
+
+
+def ac_figures(printed: str) -> tuple[float, float]:
+    """tau in s and r_x in ohm from what AC_DECK prints."""
+    real = float(re.search(r"real\(ratio\)\s*=\s*(\S+)", printed)[1])
+    imag = float(re.search(r"imag\(ratio\)\s*=\s*(\S+)", printed)[1])
+    r_x = float(re.search(r"r_x_ohm\s*=\s*(\S+)", printed)[1])
+    return -cmath.phase(complex(real, imag)) / (2 * math.pi * 150e3), r_x
+
+
+def test_r_x_and_tau_follow_the_extracted_cell(tmp_path, osdi):
+    # The model's parameters come from the datasheet's figures of the extracted layout, so it is held against the
+    # netlist that make pex extracts from that layout, in the same deck with each model in turn
+    extracted = ROOT / "build" / "pex" / "corner" / "eccii.spice"
+    if not extracted.is_file():
+        pytest.fail(f"{extracted} is missing; run make pex first")
+    models = kit.pdk_root() / kit.KIT / "libs.tech" / "ngspice" / "models"
+    libraries = "\n".join(f".lib {models / name} {section}" for name, section in k_bench.CORNER_LIBRARIES)
+    transistor = AC_DECK.replace(".control\npre_osdi {osdi}\n.endc\n.model eccii_model eccii_va polarity=1\n",
+                                 f"{libraries}\n.option reltol=1e-5\n.temp 27\n.include {extracted}\n")
+    transistor = re.sub(r"^n(\d) (.*) eccii_model$", r"xdut\1 \2 eccii", transistor, flags=re.M)
+    results = {}
+    for name, text in (("extracted", transistor), ("model", AC_DECK.format(osdi=osdi))):
+        deck = tmp_path / name / "ac.sp"
+        deck.parent.mkdir()
+        deck.write_text(text)
+        results[name] = ac_figures(ngspice.run(deck, deck.parent, timeout=600))
+    (tau_t, r_x_t), (tau_m, r_x_m) = results["extracted"], results["model"]
+    print(f"tau {tau_m * 1e9:.3f} ns model against {tau_t * 1e9:.3f} ns extracted, "
+          f"r_x {r_x_m:.2f} against {r_x_t:.2f} ohm")
+    assert tau_m == pytest.approx(tau_t, rel=0.1)
+    assert r_x_m == pytest.approx(r_x_t, rel=0.1)

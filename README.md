@@ -41,7 +41,7 @@ Everything else of the specification (the biquad and its benches) is not built y
 
 models/eccii_ideal.spice is the ideal ECCII of controlled sources, and benches/ideal_biquad.spice the biquad built from it with ideal R and C. They are a reference only and never part of a signed-off cell. `sanlyx.analysis.fit` reads an AC sweep that ngspice wrote with `wrdata` and gives f0, Q and gain: for LP f0 where the phase has turned 90 degrees from its DC value, for BP f0 at the phase crossing of the peak and Q from the -3 dB points, and for HP f0 where the phase is 90 degrees from its value at the top. `make agreement`, which `make test` runs, compares the symbolic model with the ideal netlist in modes 1 to 7 and with k_a0 and k_b0 at 0.5, 1, 1.5 and 2, at 44.0 pF and 42 pF, against 0.5 % on f0, 1 % on Q and 0.05 dB on gain, and writes doc/agreement.rst. The transistor netlist's column comes with the biquad.
 
-veriloga/eccii.va is a behavioural ECCII for OpenVAF, written by veriloga/make_eccii.py from the tt figures of doc/eccii.rst: k = I_B / (I_A1 + I_A2) from the bias pins, r_x, r_z, the Y-X offset, the capacitance at X whose current the copies pass to Z, and tau0 as one pole. `make` compiles it into build/eccii.osdi, which is not committed, and tests/test_veriloga.py holds it against the transistor schematic at tt.
+veriloga/eccii.va is a behavioural ECCII for OpenVAF, written by veriloga/make_eccii.py from the tt figures of doc/eccii.rst: k = I_B / (I_A1 + I_A2) from the bias pins, r_x, r_z, the Y-X offset, the capacitance at X whose current the copies pass to Z, and tau0 as one pole. `make` compiles it into build/eccii.osdi, which is not committed, and tests/test_veriloga.py holds it at tt against the transistor schematic on k (within 0.5 % at I_B / I_A = 0.5, 1 and 2) and against the extracted ECCII+ of `make pex`, whose datasheet figures it takes, on r_x and tau (within 10 %). Against the schematic its tau misses by a factor of ten (-1.9 ns against -20.1 ns at tt, 2026-12-26), because tau is a small difference of two larger delays that the layout's capacitance shifts.
 
 ## Set-up
 
