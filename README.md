@@ -69,7 +69,7 @@ The project signs off in two configurations, and `make test` runs both whole, on
 | signoff/sanlyx.toml | signoff/sanlyx.limits.toml | every library cell (DRC, LVS, PEX, LEF, committed views), every row at the five corners, the faults | the corner netlist |
 | signoff/sanlyx_mc.toml | signoff/sanlyx_mc.limits.toml | eccii and eccii_minus (DRC, LVS, PEX, LEF) and every row with fixed-seed samples at tt | the units netlist |
 
-A corner has no mismatch, so the 96 parallel units of a quad device are exactly one device of 96 times the size. Bench k at tt and k = 2 reads k_over_nominal 0.999895 on the corner netlist of eccii and 0.999894 on its units netlist, in 2.3 s against 4.8 s for one run on one core (scratch runs at commit de54c48, 2026-12-25). The DC sweeps of eccii_range gain most: at the cold corners their runs took 431 to 515 s with every unit apart (.ci/run at commit 30bdc06) and 78 to 100 s on the corner netlist (.ci/run at commit de54c48). `.ci/run` on a clean clone of commit de54c48 took 12.7 minutes on eight cores, against 28.1 minutes at commit bbae554, when one netlist served both. A Monte Carlo sample cannot take that netlist, because the kit draws one mismatch factor for each npn13G2 instance: an instance with `m = 4` takes one draw for all four units, which spreads about 10 % where four separate instances average it down. The sampled rows (k_error_mc of the specification, and the project's k_minus_error_mc and the HD2 and Z offset sigma rows of both polarities) therefore run on the units netlist. `m` is placed only on the kit's npn13G2, never on a subcircuit of the project. tests/test_pex_forms.py runs bench k at tt and k = 2 on both netlists of eccii and holds them within 0.01 % of each other.
+A corner has no mismatch, so the 96 parallel units of a quad device are exactly one device of 96 times the size. Bench k at tt and k = 2 reads k_over_nominal 0.999895 on the corner netlist of eccii and 0.999894 on its units netlist, in 2.3 s against 4.8 s for one run on one core (scratch runs at commit de54c48, 2026-12-25). The DC sweeps of eccii_range gain most: at the cold corners their runs took 431 to 515 s with every unit apart (.ci/run at commit 30bdc06) and 78 to 100 s on the corner netlist (.ci/run at commit de54c48). `.ci/run` on a clean clone of commit de54c48 took 12.7 minutes on eight cores, against 28.1 minutes at commit bbae554, when one netlist served both. With the bias block and its benches, `.ci/run` on a clean clone of commit bc3f3b3 took 16.9 minutes on eight cores, and 51.4 minutes on a clone of commit 5e073b7 pinned to two cores (2026-12-26). A Monte Carlo sample cannot take that netlist, because the kit draws one mismatch factor for each npn13G2 instance: an instance with `m = 4` takes one draw for all four units, which spreads about 10 % where four separate instances average it down. The sampled rows (k_error_mc of the specification, and the project's k_minus_error_mc and the HD2 and Z offset sigma rows of both polarities) therefore run on the units netlist. `m` is placed only on the kit's npn13G2, never on a subcircuit of the project. tests/test_pex_forms.py runs bench k at tt and k = 2 on both netlists of eccii and holds them within 0.01 % of each other.
 
 ## Using the generators
 
