@@ -2,7 +2,7 @@ Bias slice ratio I_B / (IA1 + IA2) at one code
 * Slice 1 runs at code n (Kj_2 carries 2 units) and the other seven at code 2. Its legs are held at both
 * ends of the voltages that the ECCII schematic's operating points give its pins over the five corners and
 * Y from VCM - 1.25 V to VCM + 1.25 V, with 30 to 50 mV to spare (IA1 1.15 to 1.32 V, IA2 1.54 to 2.08 V,
-* IF 0.83 to 0.97 V, IB 1.07 to 1.44 V, signoff sim of the schematic, 2026-12-26). Four operating points
+* IF 0.83 to 0.97 V, IB 1.07 to 1.44 V, signoff sim of the schematic, 2026-12-25). Four operating points
 * take the PMOS legs and IB low and high in each combination; each appends its four currents to
 * slice_ratio.txt for the post script.
 .param code = 2

@@ -7,20 +7,19 @@ import re
 import numpy
 import pytest
 
-from sanlyx import kit, ngspice
+from sanlyx import ngspice
 from sanlyx.analysis import bias_bench
-from sanlyx.analysis.k_bench import CORNER_LIBRARIES, figure
+from sanlyx.analysis.k_bench import figure, tt_libraries
 from sanlyx.blocks.bias import BiasBlock
 from sanlyx.writers import spice
 
 
 def tt_deck(root, bench: str, cells: str, params: dict[str, str], extra: str = "") -> str:
     """benches/BENCH.spice at tt and 27 C with the given cells, its own .param lines of params dropped."""
-    models = kit.pdk_root() / kit.KIT / "libs.tech" / "ngspice" / "models"
     body = (root / "benches" / f"{bench}.spice").read_text().splitlines()[1:]
     kept = [line for line in body if not any(re.match(rf"\.param\s+{name}\b", line) for name in params)]
     header = [f"* {bench} at tt for a test"]
-    header += [f".lib {models / name} {section}" for name, section in CORNER_LIBRARIES]
+    header += tt_libraries()
     header += [".option reltol=1e-5", ".temp 27", ".param vdd=3.3"]
     header += [f".param {name}={value}" for name, value in params.items()]
     text = "\n".join(header + [f".include {cells}"] + kept) + "\n"
@@ -64,7 +63,7 @@ def test_the_start_up_current_by_its_copy_equals_the_device_current(root, tmp_pa
     assert copy == pytest.approx(device, rel=0.01)
 
 
-def test_settling_time_agrees_with_a_hand_reading_of_the_waveform(root, tmp_path):
+def test_settling_time_agrees_with_the_interpolated_crossing_of_the_record(root, tmp_path):
     cells = tmp_path / "bias.spice"
     cells.write_text(spice.text(BiasBlock().subckt(), "test"))
     deck = tmp_path / "startup.sp"
@@ -81,7 +80,7 @@ def test_settling_time_agrees_with_a_hand_reading_of_the_waveform(root, tmp_path
     below = numpy.nonzero(current < 0.95 * reference)[0]
     last = below[-1]
     crossing = numpy.interp(0.95 * reference, current[last:last + 2], times[last:last + 2])
-    hand = (crossing - ramp_end) * 1e6
-    print(f"settling {figures['startup_us']:.3f} us by the script, {hand:.3f} us by hand")
+    interpolated = (crossing - ramp_end) * 1e6
+    print(f"settling {figures['startup_us']:.3f} us by the script, {interpolated:.3f} us from the interpolated crossing")
     assert numpy.all(numpy.abs(current[last + 1:] / reference - 1) <= 0.05)
-    assert figures["startup_us"] == pytest.approx(hand, abs=0.1)
+    assert figures["startup_us"] == pytest.approx(interpolated, abs=0.1)

@@ -80,16 +80,22 @@ def test_an_unknown_mode_or_kind_is_refused(solution):
         sy.Conveyor("E9", "n1", "x9", "n2", 2)
 
 
-def test_a_flipped_eccii_makes_the_gate_refuse(tmp_path):
-    # The patch changes one element equation in a copy of the package; the module must then refuse to give
-    # any figure
+def symbolic_on_patched_copy(tmp_path, patch_name: str) -> subprocess.CompletedProcess:
+    """python3 -m sanlyx.analysis.symbolic on a copy of the package with one patch of tests/faults applied."""
     shutil.copytree(ROOT / "src", tmp_path / "src")
-    patch = ROOT / "tests" / "faults" / "symbolic_polarity.patch"
+    patch = ROOT / "tests" / "faults" / patch_name
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
     result = subprocess.run([sys.executable, "-m", "sanlyx.analysis.symbolic"], cwd=tmp_path,
                             env={"PYTHONPATH": str(tmp_path / "src"), "PATH": "/usr/bin:/bin"},
                             capture_output=True, text=True, timeout=300)
     print(result.stdout[-500:], result.stderr[-500:])
+    return result
+
+
+def test_a_flipped_eccii_makes_the_gate_refuse(tmp_path):
+    # The patch changes one element equation in a copy of the package; the module must then refuse to give
+    # any figure
+    result = symbolic_on_patched_copy(tmp_path, "symbolic_polarity.patch")
     assert result.returncode != 0
     assert "not positive" in result.stderr
     assert "mode 1" not in result.stdout
@@ -97,13 +103,7 @@ def test_a_flipped_eccii_makes_the_gate_refuse(tmp_path):
 
 def test_a_changed_capacitor_equation_fails_the_closed_form_comparison(tmp_path):
     # Both coefficients stay positive here, so the refusal must come from the 1e-9 comparison with the closed form
-    shutil.copytree(ROOT / "src", tmp_path / "src")
-    patch = ROOT / "tests" / "faults" / "symbolic_capacitor.patch"
-    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
-    result = subprocess.run([sys.executable, "-m", "sanlyx.analysis.symbolic"], cwd=tmp_path,
-                            env={"PYTHONPATH": str(tmp_path / "src"), "PATH": "/usr/bin:/bin"},
-                            capture_output=True, text=True, timeout=300)
-    print(result.stdout[-500:], result.stderr[-500:])
+    result = symbolic_on_patched_copy(tmp_path, "symbolic_capacitor.patch")
     assert result.returncode != 0
     assert "from the closed form" in result.stderr
     assert "mode 1" not in result.stdout

@@ -10,7 +10,7 @@ import subprocess
 import pytest
 
 from conftest import ROOT, load_script
-from sanlyx import datasheet, kit, ngspice
+from sanlyx import datasheet, ngspice
 from sanlyx.analysis import k_bench
 
 SOURCE = ROOT / "veriloga" / "eccii.va"
@@ -146,8 +146,7 @@ def test_r_x_and_tau_follow_the_extracted_cell(tmp_path, osdi):
     extracted = ROOT / "build" / "pex" / "corner" / "eccii.spice"
     if not extracted.is_file():
         pytest.fail(f"{extracted} is missing; run make pex first")
-    models = kit.pdk_root() / kit.KIT / "libs.tech" / "ngspice" / "models"
-    libraries = "\n".join(f".lib {models / name} {section}" for name, section in k_bench.CORNER_LIBRARIES)
+    libraries = "\n".join(k_bench.tt_libraries())
     transistor = AC_DECK.replace(".control\npre_osdi {osdi}\n.endc\n.model eccii_model eccii_va polarity=1\n",
                                  f"{libraries}\n.option reltol=1e-5\n.temp 27\n.include {extracted}\n")
     transistor = re.sub(r"^n(\d) (.*) eccii_model$", r"xdut\1 \2 eccii", transistor, flags=re.M)

@@ -3,14 +3,13 @@
 from __future__ import annotations
 
 import argparse
-import dataclasses
 import shlex
 import sys
 from pathlib import Path
 
 from .blocks.bias import PIN_WEIGHTS, PMOS_LEGS, BiasBlock
-from .datasheet import (REFUSED, Abstract, DatasheetError, collect, figures_section, heading, load_config,
-                        progress, read_figures, read_lef, table, valid_date)
+from .datasheet import (REFUSED, Abstract, DatasheetError, collect_runs, figures_section, heading, read_figures,
+                        read_lef, table, valid_date, write_page)
 
 PROGRAM = "python3 -m sanlyx.bias_datasheet"
 CELL = "bias"
@@ -104,13 +103,7 @@ def render(entries: list, runs: list[str], date: str, command: str,
 def write(runs: list[tuple[Path, Path, str]], date: str, out: Path, command: str, lef: Path | None = None,
           report: Path | None = None) -> Path:
     """Write the page from the runs given as (spec folder, configuration, command); a row in two runs is refused."""
-    entries, seen = [], {}
-    for number, (spec, config, _) in enumerate(runs):
-        for entry in collect(load_config(config), spec, (CELL,)):
-            if entry.row.name in seen:
-                raise DatasheetError(f"row {entry.row.name} is in both {seen[entry.row.name]} and {spec}")
-            seen[entry.row.name] = spec
-            entries.append(dataclasses.replace(entry, run=number))
+    entries = collect_runs(runs, (CELL,))
     if not entries:
         raise DatasheetError(f"no row of {CELL} in {', '.join(str(config) for _, config, _ in runs)}")
 
@@ -119,13 +112,7 @@ def write(runs: list[tuple[Path, Path, str]], date: str, out: Path, command: str
         drawn = (read_lef(Path(lef) / f"{CELL}.lef", CELL, BiasBlock().subckt().ports),
                  read_figures(report or Path(runs[0][0]).parent / "report.json", (CELL,)))
     page = render(entries, [command_line for _, _, command_line in runs], date, command, drawn)
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(page)
-    measured = sum(1 for entry in entries for figure in entry.figures if figure.count)
-    total = sum(len(entry.figures) for entry in entries)
-    progress(f"wrote {out}: {len(entries)} rows, {measured} of {total} points measured")
-    return out
+    return write_page(out, page, entries)
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -16,6 +16,7 @@ from collections.abc import Sequence
 from pathlib import Path
 
 from .blocks.eccii import PORTS, Eccii
+from .writers import lef
 
 PROGRAM = "python3 -m sanlyx.datasheet"
 TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
@@ -595,34 +596,18 @@ class Abstract:
     pins: tuple[tuple[str, str, tuple[float, float, float, float]], ...]
 
 
-LEF_SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;")
-LEF_PIN = re.compile(r"^\s*PIN\s+(\S+)")
-LEF_LAYER = re.compile(r"^\s*LAYER\s+(\S+)\s*;")
-LEF_RECT = re.compile(r"^\s*RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;")
-
-
 def read_lef(path: Path, cell: str, ports: Sequence[str] = PORTS) -> Abstract:
     """The size and each pin's first rectangle of one macro, which must hold every one of ports."""
     try:
-        lines = Path(path).read_text().splitlines()
+        size, rectangles = lef.read(path)
     except OSError as error:
         raise DatasheetError(f"{path}: {error.strerror}") from None
-    size, pins, pin, layer = None, [], None, None
-    try:
-        for line in lines:
-            if found := LEF_SIZE.match(line):
-                size = (float(found.group(1)), float(found.group(2)))
-            elif found := LEF_PIN.match(line):
-                pin, layer = found.group(1), None
-            elif pin and (found := LEF_LAYER.match(line)):
-                layer = found.group(1)
-            elif pin and layer and (found := LEF_RECT.match(line)):
-                pins.append((pin, layer, tuple(float(found.group(index)) for index in range(1, 5))))
-                pin = None
-    except ValueError:
-        raise DatasheetError(f"{path}: a SIZE or RECT that is not a number") from None
-    if size is None:
-        raise DatasheetError(f"{path}: no SIZE line")
+    except ValueError as error:
+        raise DatasheetError(str(error)) from None
+    pins = []
+    for name, layer, box in rectangles:
+        if name not in {pin for pin, _, _ in pins}:
+            pins.append((name, layer, box))
     missing = [port for port in ports if port not in {name for name, _, _ in pins}]
     if missing:
         raise DatasheetError(f"{path}: no rectangle for pin {', '.join(missing)}")
@@ -724,27 +709,22 @@ def render(entries: list[Entry], run: str | Sequence[str], date: str, command: s
     return "\n".join(text).rstrip() + "\n"
 
 
-def write(spec: Path, config: Path, run: str, date: str, out: Path, command: str,
-          cells: Sequence[str] = CELLS, root: Path | None = None, lef: Path | None = None,
-          report: Path | None = None, earlier: tuple[Path, str] | None = None,
-          more: Sequence[tuple[Path, Path, str]] = ()) -> Path:
-    """Write the page from one run, or from several given as (spec folder, configuration, command) in more."""
-    entries = collect(load_config(config, root), spec, cells)
-
-    # Add the rows of the further runs; a row judged in two of them is refused
-    seen = {entry.row.name: spec for entry in entries}
-    for number, (other_spec, other_config, _) in enumerate(more, 1):
-        for entry in collect(load_config(other_config, root), other_spec, cells):
+def collect_runs(runs: Sequence[tuple[Path, Path, str]], cells: Sequence[str],
+                 root: Path | None = None) -> list[Entry]:
+    """The rows of the cells from each run, given as (spec folder, configuration, command), each with its run's
+    number; a row judged in two runs is refused."""
+    entries: list[Entry] = []
+    seen: dict[str, Path] = {}
+    for number, (spec, config, _) in enumerate(runs):
+        for entry in collect(load_config(config, root), spec, cells):
             if entry.row.name in seen:
-                raise DatasheetError(f"row {entry.row.name} is in both {seen[entry.row.name]} and {other_spec}")
-            seen[entry.row.name] = other_spec
+                raise DatasheetError(f"row {entry.row.name} is in both {seen[entry.row.name]} and {spec}")
+            seen[entry.row.name] = spec
             entries.append(dataclasses.replace(entry, run=number))
+    return entries
 
-    drawn = None
-    if lef is not None:
-        abstracts = [read_lef(Path(lef) / f"{cell}.lef", cell) for cell in cells]
-        drawn = (abstracts, read_figures(report or Path(spec).parent / "report.json", cells))
-    page = render(entries, [run, *[other_run for _, _, other_run in more]], date, command, drawn, earlier)
+
+def write_page(out: Path, page: str, entries: list[Entry]) -> Path:
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(page)
@@ -752,6 +732,21 @@ def write(spec: Path, config: Path, run: str, date: str, out: Path, command: str
     total = sum(len(entry.figures) for entry in entries)
     progress(f"wrote {out}: {len(entries)} rows, {measured} of {total} points measured")
     return out
+
+
+def write(spec: Path, config: Path, run: str, date: str, out: Path, command: str,
+          cells: Sequence[str] = CELLS, root: Path | None = None, lef: Path | None = None,
+          report: Path | None = None, earlier: tuple[Path, str] | None = None,
+          more: Sequence[tuple[Path, Path, str]] = ()) -> Path:
+    """Write the page from one run, or from several given as (spec folder, configuration, command) in more."""
+    entries = collect_runs([(spec, config, run), *more], cells, root)
+
+    drawn = None
+    if lef is not None:
+        abstracts = [read_lef(Path(lef) / f"{cell}.lef", cell) for cell in cells]
+        drawn = (abstracts, read_figures(report or Path(spec).parent / "report.json", cells))
+    page = render(entries, [run, *[other_run for _, _, other_run in more]], date, command, drawn, earlier)
+    return write_page(out, page, entries)
 
 
 def valid_date(text: str) -> str:

@@ -17,6 +17,12 @@ CORNER_LIBRARIES = (("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt")
 PARAMETERS = {"k": ("kratio", "ydc"), "eccii_op": ("kratio",)}
 
 
+def tt_libraries() -> list[str]:
+    """The .lib lines of the kit's tt corner, as signoff writes them."""
+    models = kit.pdk_root() / kit.KIT / "libs.tech" / "ngspice" / "models"
+    return [f".lib {models / name} {section}" for name, section in CORNER_LIBRARIES]
+
+
 def deck(cells: str, kratio: float, root: Path = ROOT, preamble: Sequence[str] = (), bench: str = "k") -> str:
     """benches/BENCH.spice at tt, 27 C and Y at VCM, with the given cells; preamble lines go before the models."""
     names = PARAMETERS[bench]
@@ -26,7 +32,7 @@ def deck(cells: str, kratio: float, root: Path = ROOT, preamble: Sequence[str] =
     if len(kept) != len(body) - len(names):
         raise ValueError(f"benches/{bench}.spice does not set {' and '.join(names)} with one .param each")
     header = [f"* bench {bench} with {kratio:g} for kratio, tt, 27 C, written by sanlyx.analysis.k_bench", *preamble]
-    header += [f".lib {models / name} {section}" for name, section in CORNER_LIBRARIES]
+    header += tt_libraries()
     header += [f".include {models / 'sg13g2_bondpad.lib'}", ".option reltol=1e-5", ".temp 27", ".param vdd=3.3",
                f".param kratio={kratio:g}"]
     if "ydc" in names:

@@ -5,7 +5,6 @@ from __future__ import annotations
 import bisect
 import dataclasses
 import functools
-import re
 from pathlib import Path
 
 import klayout.db as db
@@ -17,6 +16,7 @@ from ..layout.rows import Band, Channel, Macro, Mos, Npn, Placed, RowBlock, Trac
 from ..primitives.cap_array import TOPVIA1, TOPVIA1_TOPMETAL1
 from ..primitives.res_strings import ResStrings
 from ..units import snap
+from ..writers import lef
 from ..writers.spice import Device
 from .eccii_layout import cluster, split
 
@@ -47,20 +47,9 @@ CORE_STEP = 0.5
 
 def eccii_pins(path: Path = ECCII_LEF) -> tuple[float, dict[str, float]]:
     """The ECCII's width and the x centre of each Metal5 pin at its top edge, from its LEF."""
-    text = Path(path).read_text()
-    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.M)
-    if size is None:
-        raise ValueError(f"{path} gives no SIZE")
-    width, height = float(size.group(1)), float(size.group(2))
-    pins = {}
-    for found in re.finditer(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", text, re.M | re.S):
-        for layer in re.finditer(r"LAYER\s+(\S+)\s*;((?:\s*RECT[^;]*;)+)", found.group(2)):
-            if layer.group(1) != "Metal5":
-                continue
-            for rect in re.finditer(r"RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;", layer.group(2)):
-                left, _, right, top = (float(value) for value in rect.groups())
-                if abs(top - height) < 1e-6:
-                    pins[found.group(1)] = round((left + right) / 2, 4)
+    (width, height), rectangles = lef.read(path)
+    pins = {name: round((box[0] + box[2]) / 2, 4) for name, layer, box in rectangles
+            if layer == "Metal5" and abs(box[3] - height) < 1e-6}
     missing = [name for name in OUTPUTS if name not in pins]
     if missing:
         raise ValueError(f"{path} has no top-edge Metal5 pin for {', '.join(missing)}")

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -10,6 +11,39 @@ from .. import kit
 
 GROUND = {"VSS", "GND"}
 POWER = {"VDD", "VCC"}
+
+SIZE_LINE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;")
+PIN_LINE = re.compile(r"^\s*PIN\s+(\S+)")
+END_LINE = re.compile(r"^\s*END\s+(\S+)")
+LAYER_LINE = re.compile(r"^\s*LAYER\s+(\S+)\s*;")
+RECT_LINE = re.compile(r"^\s*RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;")
+
+Rectangle = tuple[str, str, tuple[float, float, float, float]]
+
+
+def read(path: Path) -> tuple[tuple[float, float], list[Rectangle]]:
+    """The size of the macro in a LEF file and every pin rectangle as (pin, layer, box), in file order.
+
+    Raises OSError for a file that can't be read and ValueError for a missing SIZE or a value that is not a
+    number."""
+    size, rectangles, pin, layer = None, [], None, None
+    for line in Path(path).read_text().splitlines():
+        try:
+            if found := SIZE_LINE.match(line):
+                size = (float(found.group(1)), float(found.group(2)))
+            elif found := PIN_LINE.match(line):
+                pin, layer = found.group(1), None
+            elif pin and (found := END_LINE.match(line)) and found.group(1) == pin:
+                pin = None
+            elif pin and (found := LAYER_LINE.match(line)):
+                layer = found.group(1)
+            elif pin and layer and (found := RECT_LINE.match(line)):
+                rectangles.append((pin, layer, tuple(float(found.group(index)) for index in range(1, 5))))
+        except ValueError:
+            raise ValueError(f"{path}: a SIZE or RECT that is not a number") from None
+    if size is None:
+        raise ValueError(f"{path}: no SIZE line")
+    return size, rectangles
 
 
 def _layer_region(cell: db.Cell, number: int, datatype: int) -> db.Region:
