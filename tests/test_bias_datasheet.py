@@ -53,3 +53,14 @@ def test_a_row_in_two_runs_is_refused(tmp_path):
 def test_a_missing_spec_folder_is_refused(tmp_path):
     code, err, _ = call(tmp_path, (tmp_path / "nowhere", "signoff/sanlyx.toml", CORNERS))
     assert code == 2
+
+
+def test_a_garbled_values_file_is_refused(tmp_path):
+    spec = tmp_path / "corners"
+    spec.mkdir()
+    (spec / "table.md").write_text((CASES / "corners" / "table.md").read_text())
+    lines = (CASES / "corners" / "values.csv").read_text().splitlines()
+    lines[3] = lines[3].replace(",", ";", 2)
+    (spec / "values.csv").write_text("\n".join(lines) + "\n")
+    code, err, _ = call(tmp_path, (spec, "signoff/sanlyx.toml", CORNERS))
+    assert code == 2 and "values.csv" in err
