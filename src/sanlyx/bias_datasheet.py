@@ -44,7 +44,11 @@ def description(block: BiasBlock) -> list[str]:
         "is turned on and off through its cascode gate: a long switch takes the gate to VCN or VCP, and a "
         "switch in series with a limiter of about 75 nA takes it to its rail, with a MOS capacitor on the gate, "
         "so that a leg turns on and off over several us. The mirror device's gate charge, which changes between "
-        "triode and saturation, then reaches the other slices through VGN and VGP slowly enough.",
+        "triode and saturation, then reaches the other slices through VGN and VGP slowly enough. This holds "
+        "with the stepped slice's pins held at fixed voltages. With an ECCII on the stepped slice, the other "
+        "slices' legs fail the 0.5 % of row slice_switch_disturb for a moment as the ECCII wakes and its bias "
+        "pins jump from near 0 V to their operating voltages, so the other ECCIIs see a short bias glitch at a "
+        "mode change.",
         "",
         f"The code of slice j is n = the sum of its code pins' weights ({weights}), and I_B = n x 25 uA, so "
         "k = n / 2. n = 0 turns every leg of the slice off, IA1, IA2 and IF included, and a leg that is off "

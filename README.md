@@ -31,7 +31,7 @@ gain_quad and the cascode replica of the ECCII pass `selft=0` to the kit's npn13
 
 `make gain-cell` runs the gain-cell study (300 fixed-seed Monte Carlo samples at 24, 48 and 96 units per device, three at a time; its last run, at 24, 48, 96 and 128 units four at a time while other runs shared the machine, spent 79 minutes of wall time in the Monte Carlo runs, as doc/gain_cell.rst records, so it is not part of `make test`); doc/gain_cell.rst holds its table and the count chosen. `make mismatch-groups` runs the same testbench over 40 seeds with the mismatch of one device group at a time and writes doc/mismatch_groups.rst, which shows where the HD2 and Z offset spread comes from; its last run, four jobs at a time while other runs shared the machine, took 83 minutes.
 
-The bias block, `sanlyx.blocks.bias.BiasBlock` (cell bias), feeds the eight ECCIIs: a PTAT plus CTAT reference on npn13G2 and rppd with its start-up circuit, the conversion mirror that derives the NMOS gate line from the PMOS one, and one slice of switched, cascoded 25 uA legs per ECCII (IA1, IA2 and IF sourced, IB sunk, n x 25 uA for code n = Kj_0 + Kj_1 + 2 Kj_2). Its layout (`sanlyx.blocks.bias_layout`) puts the slices in one row at the ECCII's width with their output pins at the x of the ECCII's bias pins, so that the block sits on top of the row of ECCIIs. It is extracted by `make pex` like the ECCIIs. Its benches are `startup` (VDD ramped from a discharged 0 V in 1 us and in 1 ms), `bias_dc` (I_A, I_C / I_A, the block's own supply current and the start-up circuit's current after start), `slice_ratio` (I_B / (IA1 + IA2) against n / 2 at each code with the legs held at both ends of the ECCII pins' ranges, and the legs' current at code 0; its Monte Carlo row is in sanlyx_mc.toml) and `slice_switch` (one slice stepped from code 0 to 2 and back while the others stay at code 2). `sanlyx.analysis.bias_bench` reads their records, and refuses a run whose operating point came from ngspice's transient fallback. `python3 -m sanlyx.bias_datasheet` writes doc/bias.rst from the runs.
+The bias block, `sanlyx.blocks.bias.BiasBlock` (cell bias), feeds the eight ECCIIs: a PTAT plus CTAT reference on npn13G2 and rppd with its start-up circuit, the conversion mirror that derives the NMOS gate line from the PMOS one, and one slice of switched, cascoded 25 uA legs per ECCII (IA1, IA2 and IF sourced, IB sunk, n x 25 uA for code n = Kj_0 + Kj_1 + 2 Kj_2). Its layout (`sanlyx.blocks.bias_layout`) puts the slices in one row at the ECCII's width with their output pins at the x of the ECCII's bias pins, so that the block sits on top of the row of ECCIIs. It is extracted by `make pex` like the ECCIIs. Its benches are `startup` (VDD ramped from a discharged 0 V in 1 us and in 1 ms), `bias_dc` (I_A, I_C / I_A, the block's own supply current and the start-up circuit's current after start), `slice_ratio` (I_B / (IA1 + IA2) against n / 2 at each code with the legs held at both ends of the ECCII pins' ranges, and the legs' current at code 0; its Monte Carlo row is in sanlyx_mc.toml) and `slice_switch` (one slice stepped from code 0 to 2 and back while the others stay at code 2, every leg held by a source at a fixed pin voltage). `sanlyx.analysis.bias_bench` reads their records, and refuses a run whose operating point came from ngspice's transient fallback. `python3 -m sanlyx.bias_datasheet` writes doc/bias.rst from the runs.
 
 Everything else of the specification (the biquad and its benches) is not built yet. Each such part is a row of `signoff/pending`, which CI prints.
 

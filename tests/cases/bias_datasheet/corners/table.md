@@ -9,4 +9,4 @@
 | I_B / (IA1 + IA2) of one slice against n / 2, legs held at both ends of the ECCII pins' ranges | at least -0.5, at most 0.5 | -0.20186 | % | fast_hot code=4 | -0.20186 | -0.13554 | met on the schematic |
 | largest current of any leg of a slice at code 0 | at most 10 | 0.9837 | nA | fast_hot code=0 | 9.4305e-06 | 0.9837 | met on the schematic |
 | IB of a slice stepped from code 0 to 2 and back, settling to 1 % of its on value, the worse edge | at most 50 | 7.4425 | us | fast_hot | 6.4501 | 7.4425 | met on the schematic |
-| largest relative move of any leg of the other seven slices while one slice is stepped | at most 0.5 | 0.45292 | % | fast_hot | 0.28877 | 0.45292 | met on the schematic |
+| largest relative move of any leg of the other seven slices while one slice is stepped, every leg held by a source at a fixed pin voltage | at most 0.5 | 0.45292 | % | fast_hot | 0.28877 | 0.45292 | met on the schematic |
