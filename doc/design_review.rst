@@ -594,8 +594,9 @@ interfaces; each fix is in the generator, ``sanlyx.blocks.bias``.
        and VGP; a slice's cascode gates have MOS capacitors, long switches to VCN
        and VCP, and pull-downs and pull-ups through limiters of about 75 nA, so
        that a leg turns on and off over several µs.
-     - Row slice_switch_disturb (at most 0.5 %) at every corner, after extraction, with the legs held by
-       sources. With an ECCII on the stepped slice it fails, which that row does not measure.
+     - Row slice_switch_disturb (at most 0.5 %) at every corner, after extraction,
+       with the legs held by sources. With an ECCII on the stepped slice it fails,
+       which that row does not measure.
    * - B3
      - A NOR of the code pins with a PMOS stack leaves the stack's inner nodes
        floating when every pin is high. In 9 of 30 Monte Carlo samples at code 4
